@@ -4,7 +4,7 @@ XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists kit test trim signoff deps cells review clean
+.PHONY: all netlists kit test trim signoff deps cells review qtemp crossings clean
 
 all: netlists
 
@@ -46,9 +46,8 @@ test: deps netlists
 trim: deps netlists
 	$(PYTHON) -m meaqf.trim_plot --corner tt --out build/response_tt.png
 
-# the schematics are typed out by these two scripts; tests check that they agree
+# the two arrays are typed out by gen_arrays.py, the other schematics are edited by hand
 cells:
-	$(PYTHON) cells/gen_cells.py
 	$(PYTHON) cells/gen_arrays.py
 
 # runs for the design review, recorded under runs/
@@ -63,6 +62,18 @@ review: deps netlists
 	        > build/review/sim.txt || exit 1; \
 	    head -1 build/review/sim.txt >> runs/review_benches.txt; \
 	done
+
+# runs outside CI through review/meaqf_review.toml, three at a time. A failed run is written into the record,
+# and the target then fails.
+qtemp: deps netlists
+	$(PYTHON) -m meaqf.review_runs qtemp runs/q_temperature.md --build build/qtemp; status=$$?; \
+	$(MAKE) --no-print-directory doc/q_temperature.png || exit 1; exit $$status
+
+doc/q_temperature.png: runs/q_temperature.md meaqf/qtemp_plot.py
+	$(PYTHON) -m meaqf.qtemp_plot runs/q_temperature.md $@
+
+crossings: deps netlists
+	$(PYTHON) -m meaqf.review_runs crossings runs/crossings.md --build build/crossings
 
 signoff: netlists
 	signoff run signoff/meaqf.toml

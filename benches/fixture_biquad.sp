@@ -3,14 +3,14 @@
 .param tb_fcode=128 tb_qcode=16
 .param tb_vdd0={vdd} tb_ramp=1n
 .param tb_amp=0 tb_freq=455k tb_amp2=0 tb_freq2=568.75k
-.param tb_load_cmc=0.23
+.param tb_load_cmc=0.3
 .func tb_bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 xdut inp inn outp outn vcm ibias f7 f6 f5 f4 f3 f2 f1 f0 q4 q3 q2 q1 q0 vdd 0 meaqf_biquad
 
 * a start near the working point for the operating point
 .nodeset v(xdut.v1p)=0.5 v(xdut.v1n)=0.5 v(xdut.v3p)=0.5 v(xdut.v3n)=0.5 v(outp)=0.5 v(outn)=0.5
-+ v(xdut.cmc1)=0.23 v(xdut.cmc3)=0.26 v(xdut.xint2.cmc)=0.23 v(ibias)={vdd-0.52} v(xdut.vbc)=0.45 v(vcm)=0.5
++ v(xdut.cmc1)=0.33 v(xdut.cmc3)=0.33 v(xdut.xint2.cmc)=0.33 v(ibias)={vdd-0.37} v(xdut.vbc)=0.43 v(vcm)=0.5
 
 * supply
 vsupply vdd 0 dc {vdd} pwl(0 {tb_vdd0} {tb_ramp} {vdd})
@@ -58,8 +58,8 @@ vinn2 tb_inn tb_inn1 dc 0 sin(0 {-tb_amp2/2} {tb_freq2})
 rinn tb_inn inn 1k
 
 * next stage's input on its own supply and bias, its outputs held at the vcm pin's voltage
-xload outp outn tb_loadp tb_loadn tb_load_cmc tb_load_bias tb_load_vbc tb_vddl 0 meaqf_ota_damp
-xloadbias tb_load_bias tb_load_vbc tb_vddl 0 meaqf_bias
+xload outp outn tb_loadp tb_loadn tb_load_cmc tb_load_bias tb_load_vbo tb_vddl 0 meaqf_ota_damp
+xloadbias tb_load_bias tb_load_vbo tb_load_vbn tb_load_vbc tb_vddl 0 meaqf_bias
 iloadbias tb_load_bias 0 1u
 vloadsupply tb_vddl 0 {vdd}
 eloadp tb_loadp 0 vcm 0 1

@@ -1,17 +1,24 @@
 MEAQF Cc lead of the second integrator's OTA against the q code
-.param tb_qcode=16 tb_cm=0.51
+.param tb_qcode=16
 .func tb_bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 vsupply vdd 0 {vdd}
-ibias ibias 0 1u
+* bias current, sunk, rising with absolute temperature as in the filter
+bbias ibias 0 i={1u/300.15}*(temper+273.15)
 rbias ibias 0 10meg
-xbias ibias vbc vdd 0 meaqf_bias
-vcmc cmc 0 0.267
-vinp inp 0 dc {tb_cm} ac 0.5
-vinn inn 0 dc {tb_cm} ac -0.5
-* outputs held at the CM, so the output current is read into an AC short; i(v) flows from the node into the source
-voutp outp 0 {tb_cm}
-voutn outn 0 {tb_cm}
-xota inp inn outp outn sp sn cmc ibias vbc vdd 0 meaqf_ota
+xbias ibias vbo vbn vbc vdd 0 meaqf_bias
+xvcm vcm ibias vbc vdd 0 meaqf_vcm
+einp inp_c 0 vcm 0 1
+vinp inp inp_c dc 0 ac 0.5
+einn inn_c 0 vcm 0 1
+vinn inn inn_c dc 0 ac -0.5
+* outputs held at vcm, so the output current is read into an AC short; i(v) flows from the node into the source
+eoutp outp_c 0 vcm 0 1
+voutp outp outp_c 0
+eoutn outn_c 0 vcm 0 1
+voutn outn outn_c 0
+* cmc at the CMFB's balance with the outputs at vcm
+xcmfb outp outn vcm cmc ibias vdd 0 meaqf_cmfb
+xota inp inn outp outn sp sn cmc ibias vbo vbn vbc vdd 0 meaqf_ota
 xcc sp sn q4 q3 q2 q1 q0 vdd 0 meaqf_ccarray
 vq4 tq4 0 {vdd*tb_bit(tb_qcode, 16)}
 vq3 tq3 0 {vdd*tb_bit(tb_qcode, 8)}

@@ -1,15 +1,21 @@
 MEAQF noise factor of meaqf_ota by device
-.param tb_cm=0.51
 vsupply vdd 0 {vdd}
-ibias ibias 0 1u
+* bias current, sunk, rising with absolute temperature as in the filter
+bbias ibias 0 i={1u/300.15}*(temper+273.15)
 rbias ibias 0 10meg
-xbias ibias vbc vdd 0 meaqf_bias
-vcmc cmc 0 0.267
-vinp inp 0 dc {tb_cm} ac 0.5
-vinn inn 0 dc {tb_cm} ac -0.5
-voutp outp 0 {tb_cm}
-voutn outn 0 {tb_cm}
-xota inp inn outp outn sp sn cmc ibias vbc vdd 0 meaqf_ota
+xbias ibias vbo vbn vbc vdd 0 meaqf_bias
+xvcm vcm ibias vbc vdd 0 meaqf_vcm
+einp inp_c 0 vcm 0 1
+vinp inp inp_c dc 0 ac 0.5
+einn inn_c 0 vcm 0 1
+vinn inn inn_c dc 0 ac -0.5
+eoutp outp_c 0 vcm 0 1
+voutp outp outp_c 0
+eoutn outn_c 0 vcm 0 1
+voutn outn outn_c 0
+* cmc at the CMFB's balance with the outputs at vcm
+xcmfb outp outn vcm cmc ibias vdd 0 meaqf_cmfb
+xota inp inn outp outn sp sn cmc ibias vbo vbn vbc vdd 0 meaqf_ota
 * half the difference of the output currents, the current of the plan's node equations, as a voltage
 hsense sense 0 poly(2) voutp voutn 0 0.5 -0.5
 rsense sense 0 1g

@@ -95,7 +95,8 @@ CAPBANK_FIXED = 170
 CAPBANK_SWITCH = {7: (24, 4), 6: (12, 2), 5: (6, 1), 4: (3, 1), 3: (1.5, 1), 2: (0.75, 1), 1: (0.5, 1), 0: (0.5, 1)}
 # ron times capacitance of each bit from ac at 10 MHz, ss_cold (ss, cap_wcs, 1.08 V, 0 C)
 CAPBANK_TAU = {7: 0.35, 6: 0.35, 5: 0.35, 4: 0.38, 3: 0.40, 2: 0.44, 1: 0.35, 0: 0.18}
-CCARRAY_TAU = {4: 0.39, 3: 0.42, 2: 0.35, 1: 0.18, 0: 0.09}
+# cc bits: the first cut's ss_cold figures scaled by switch width and unit capacitance, not simulated again
+CCARRAY_TAU = {4: 0.40, 3: 0.43, 2: 0.43, 1: 0.44, 0: 0.42}
 
 
 def port_column(sheet, x, y, nets, code, bits):
@@ -152,18 +153,19 @@ def capbank():
 
 
 # Cc array
-CCARRAY_UNIT = 5.72         # 1.5 fF/um2 x 32.72 um2 + 0.04 fF/um x 22.9 um = 50.0 fF
-CCARRAY_SWITCH = {4: 1.0, 3: 0.5, 2: 0.3, 1: 0.3, 0: 0.3}
+CCARRAY_UNIT = 14.25        # 1.5 fF/um2 x 203.1 um2 + 0.04 fF/um x 57.0 um = 307 fF
+CCARRAY_FIXED = 5
+CCARRAY_SWITCH = {4: 6.0, 3: 3.0, 2: 1.5, 1: 0.75, 0: 0.4}
 
 
 def ccarray():
     sheet = Sheet()
     port_column(sheet, -900, -300, ["sp", "sn", "vdd", "vss"], "q", 5)
 
-    sheet.text(-700, -460, "fixed part, 0.40 pf in two halves")
-    sheet.text(-700, -420, "50.0 ff a unit at cap_typ, area and edge terms")
-    sheet.cmim("Cfixed_a[3:0]", -600, -300, CCARRAY_UNIT, "sp", "sn")
-    sheet.cmim("Cfixed_b[3:0]", -450, -300, CCARRAY_UNIT, "sn", "sp")
+    sheet.text(-700, -460, f"fixed part, {2 * CCARRAY_FIXED * 0.307:.2f} pf in two halves")
+    sheet.text(-700, -420, "307 ff a unit at cap_typ, area and edge terms")
+    sheet.cmim(f"Cfixed_a[{CCARRAY_FIXED - 1}:0]", -600, -300, CCARRAY_UNIT, "sp", "sn")
+    sheet.cmim(f"Cfixed_b[{CCARRAY_FIXED - 1}:0]", -450, -300, CCARRAY_UNIT, "sn", "sp")
     sheet.text(-700, -380, "halves in anti-parallel, so sp and sn carry equal bottom-plate load")
 
     for column, k in enumerate(range(4, -1, -1)):
@@ -179,7 +181,7 @@ def ccarray():
         sheet.cmim(far, x, 360, CCARRAY_UNIT, "sn", f"y{k}")
         tau = CCARRAY_TAU[k]
         sheet.text(x - 80, 430, f"{units} + {units} units")
-        sheet.text(x - 80, 460, f"tau {tau:.2f} ns at ss_cold")
+        sheet.text(x - 80, 460, f"tau about {tau:.2f} ns at ss_cold, scaled")
     sheet.text(-300, 520, "bottom plates face the switch, so x and y carry the plate load")
     sheet.text(-300, 550, "and sp and sn stay alike")
     sheet.text(-300, 590, "the hold devices (about 420k each when on) tie x and y to vss while the bit is on.")

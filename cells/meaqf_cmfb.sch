@@ -4,101 +4,169 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/gen_cells.py, which holds the sizes: edit it, not this file} -400 -520 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p0 lab=outp}
-C {devices/ipin.sym} -400 -260 0 0 {name=p1 lab=outn}
-C {devices/ipin.sym} -400 -220 0 0 {name=p2 lab=vcm}
-C {devices/opin.sym} -400 -180 0 0 {name=p3 lab=cmc}
-C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=vbp}
-C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -60 0 0 {name=p6 lab=vss}
-T {tails} 0 -300 0 0 0.3 0.3 {}
-T {0.5 ua each, half the bias diode} 0 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -175 0 0 {name=Mta l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {tails
+0.5 ua each, 4u/2u} 220 -590 0 0 0.25 0.25 {}
+T {sense pairs
+1:1. the sense devices feed the diode mm, the reference
+devices feed cmc. with mk at 6/7 of mm, the cmc diode
+carries about 0.07 ua at balance and the sense
+current counts twice, about 100 us of cm transconductance
+for millivolts of cm error} 560 -640 0 0 0.25 0.25 {}
+T {cmc diode
+md with rd (9 kohm), a ninth
+of the meaqf_ota cm sinks} 680 -160 0 0 0.25 0.25 {}
+T {sense mirror
+mk copies 6/7 of mm
+and takes it from cmc} 60 -40 0 0 0.25 0.25 {}
+T {the sense pairs see the node
+pair by their gates only, so no
+dc load is added to the 11 pf
+nodes} 60 -150 0 0 0.25 0.25 {}
+T {wire loads} 60 200 0 0 0.3 0.3 {}
+N 380 -500 380 -430 {lab=vdd}
+N 380 -400 390 -400 {lab=vdd}
+N 390 -500 390 -400 {lab=vdd}
+N 380 -370 380 -330 {lab=ta}
+N 820 -500 820 -430 {lab=vdd}
+N 810 -400 820 -400 {lab=vdd}
+N 810 -500 810 -400 {lab=vdd}
+N 820 -370 820 -330 {lab=tb}
+N 40 -280 240 -280 {lab=outp}
+N 280 -330 280 -310 {lab=ta}
+N 280 -330 380 -330 {lab=ta}
+N 380 -330 480 -330 {lab=ta}
+N 480 -330 480 -310 {lab=ta}
+N 280 -280 290 -280 {lab=vdd}
+N 290 -500 290 -280 {lab=vdd}
+N 470 -280 480 -280 {lab=vdd}
+N 470 -500 470 -280 {lab=vdd}
+N 280 -250 280 -180 {lab=m}
+N 280 -180 280 -20 {lab=m}
+N 280 -20 280 10 {lab=m}
+N 280 -20 360 -20 {lab=m}
+N 360 -20 360 40 {lab=m}
+N 320 40 360 40 {lab=m}
+N 360 40 400 40 {lab=m}
+N 270 40 280 40 {lab=vss}
+N 270 40 270 100 {lab=vss}
+N 280 70 280 100 {lab=vss}
+N 440 10 440 -200 {lab=cmc}
+N 440 -200 480 -200 {lab=cmc}
+N 440 40 450 40 {lab=vss}
+N 450 40 450 100 {lab=vss}
+N 440 70 440 100 {lab=vss}
+N 720 -330 720 -310 {lab=tb}
+N 720 -330 820 -330 {lab=tb}
+N 820 -330 920 -330 {lab=tb}
+N 920 -330 920 -310 {lab=tb}
+N 720 -280 730 -280 {lab=vdd}
+N 730 -500 730 -280 {lab=vdd}
+N 910 -280 920 -280 {lab=vdd}
+N 910 -500 910 -280 {lab=vdd}
+N 920 -250 920 -180 {lab=m}
+N 520 -280 600 -280 {lab=vcm}
+N 600 -280 680 -280 {lab=vcm}
+N 480 -250 480 -200 {lab=cmc}
+N 480 -200 600 -200 {lab=cmc}
+N 600 -200 720 -200 {lab=cmc}
+N 720 -250 720 -200 {lab=cmc}
+N 600 -200 600 -170 {lab=cmc}
+N 600 -170 600 -150 {lab=cmc}
+N 540 -170 600 -170 {lab=cmc}
+N 540 -170 540 -120 {lab=cmc}
+N 540 -120 560 -120 {lab=cmc}
+N 600 -120 610 -120 {lab=vss}
+N 610 -120 610 100 {lab=vss}
+N 600 -90 600 -60 {lab=dr}
+N 600 -60 600 -30 {lab=dr}
+N 600 30 600 100 {lab=vss}
+N 40 -500 290 -500 {lab=vdd}
+N 290 -500 380 -500 {lab=vdd}
+N 380 -500 390 -500 {lab=vdd}
+N 390 -500 470 -500 {lab=vdd}
+N 470 -500 730 -500 {lab=vdd}
+N 730 -500 810 -500 {lab=vdd}
+N 810 -500 820 -500 {lab=vdd}
+N 820 -500 910 -500 {lab=vdd}
+N 40 100 270 100 {lab=vss}
+N 270 100 280 100 {lab=vss}
+N 280 100 440 100 {lab=vss}
+N 440 100 450 100 {lab=vss}
+N 450 100 600 100 {lab=vss}
+N 600 100 610 100 {lab=vss}
+N 100 330 230 330 {lab=vss}
+N 230 330 360 330 {lab=vss}
+N 360 330 490 330 {lab=vss}
+N 490 330 620 330 {lab=vss}
+N 620 330 750 330 {lab=vss}
+N 750 330 880 330 {lab=vss}
+N 880 330 1010 330 {lab=vss}
+N 1010 330 1140 330 {lab=vss}
+N 1140 330 1270 330 {lab=vss}
+N 1270 330 1300 330 {lab=vss}
+C {devices/ipin.sym} 40 -280 0 0 {name=p1 lab=outp}
+C {devices/ipin.sym} 40 -240 0 0 {name=p2 lab=outn}
+C {devices/ipin.sym} 40 -200 0 0 {name=p3 lab=vcm}
+C {devices/opin.sym} 1100 -200 0 0 {name=p4 lab=cmc}
+C {devices/ipin.sym} 40 -400 0 0 {name=p5 lab=vbp}
+C {devices/iopin.sym} 40 -500 0 1 {name=p6 lab=vdd}
+C {devices/iopin.sym} 40 100 0 1 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -400 0 0 {name=Mta l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 80 -205 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 40 -175 0 0 {name=l2 lab=vbp}
-C {devices/lab_pin.sym} 80 -145 0 1 {name=l3 lab=ta}
-C {devices/lab_pin.sym} 80 -175 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -175 0 0 {name=Mtb l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {devices/lab_pin.sym} 340 -400 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -400 0 1 {name=Mtb l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 240 -205 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 200 -175 0 0 {name=l6 lab=vbp}
-C {devices/lab_pin.sym} 240 -145 0 1 {name=l7 lab=tb}
-C {devices/lab_pin.sym} 240 -175 0 1 {name=l8 lab=vdd}
-T {sense pairs} 428 -300 0 0 0.3 0.3 {}
-T {22:3, so the diode takes about an eighth of} 428 -270 0 0 0.25 0.25 {}
-T {the tails at balance and eight times that} 428 -245 0 0 0.25 0.25 {}
-T {only when the cm is far above vcm} 428 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 488 -125 0 0 {name=Msa l=2u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
-as=4.48p ad=4.48p ps=28.48u pd=28.48u
+C {devices/lab_pin.sym} 860 -400 0 1 {name=l2 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -280 0 0 {name=Msa l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 508 -155 0 1 {name=l9 lab=ta}
-C {devices/lab_pin.sym} 468 -125 0 0 {name=l10 lab=outp}
-C {devices/lab_pin.sym} 508 -95 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 508 -125 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 648 -125 0 0 {name=Mra l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 1 {name=Mra l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 668 -155 0 1 {name=l13 lab=ta}
-C {devices/lab_pin.sym} 628 -125 0 0 {name=l14 lab=vcm}
-C {devices/lab_pin.sym} 668 -95 0 1 {name=l15 lab=cmc}
-C {devices/lab_pin.sym} 668 -125 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 808 -125 0 0 {name=Msb l=2u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
-as=4.48p ad=4.48p ps=28.48u pd=28.48u
+C {devices/lab_pin.sym} 280 -330 0 0 {name=l3 sig_type=std_logic lab=ta}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -280 0 0 {name=Mrb l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 828 -155 0 1 {name=l17 lab=tb}
-C {devices/lab_pin.sym} 788 -125 0 0 {name=l18 lab=outn}
-C {devices/lab_pin.sym} 828 -95 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 828 -125 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 968 -125 0 0 {name=Mrb l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -280 0 1 {name=Msb l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 988 -155 0 1 {name=l21 lab=tb}
-C {devices/lab_pin.sym} 948 -125 0 0 {name=l22 lab=vcm}
-C {devices/lab_pin.sym} 988 -95 0 1 {name=l23 lab=cmc}
-C {devices/lab_pin.sym} 988 -125 0 1 {name=l24 lab=vdd}
-T {cmc diode} 1148 -300 0 0 0.3 0.3 {}
-T {1/12 the width of the meaqf_ota cm sinks,} 1148 -270 0 0 0.25 0.25 {}
-T {rs drops of a few mv only} 1148 -245 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1208 -150 0 0 {name=Md l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {devices/lab_pin.sym} 960 -280 0 1 {name=l4 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l5 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l6 sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 280 -180 0 0 {name=l7 sig_type=std_logic lab=m}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 1 {name=Mm l=2u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.48p ad=1.48p ps=10.96u pd=10.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1228 -180 0 1 {name=l25 lab=cmc}
-C {devices/lab_pin.sym} 1188 -150 0 0 {name=l26 lab=cmc}
-C {devices/lab_pin.sym} 1228 -120 0 1 {name=l27 lab=dr}
-C {devices/lab_pin.sym} 1228 -150 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 1368 -150 0 0 {name=Rd w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1368 -180 0 1 {name=l29 lab=dr}
-C {devices/lab_pin.sym} 1368 -120 0 1 {name=l30 lab=vss}
-T {the sense pairs see the node pair by their gates only, so no dc load is added to the 13 pf nodes} 0 100 0 0 0.25 0.25 {}
-T {wire loads} 0 165 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 60 265 0 0 {name=Cwire_outp model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 60 235 0 1 {name=l31 lab=outp}
-C {devices/lab_pin.sym} 60 295 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 265 0 0 {name=Cwire_outn model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 150 235 0 1 {name=l33 lab=outn}
-C {devices/lab_pin.sym} 150 295 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 265 0 0 {name=Cwire_vcm model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 240 235 0 1 {name=l35 lab=vcm}
-C {devices/lab_pin.sym} 240 295 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 330 265 0 0 {name=Cwire_cmc model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 330 235 0 1 {name=l37 lab=cmc}
-C {devices/lab_pin.sym} 330 295 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 265 0 0 {name=Cwire_vbp model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 420 235 0 1 {name=l39 lab=vbp}
-C {devices/lab_pin.sym} 420 295 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 510 265 0 0 {name=Cwire_vdd model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 510 235 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 510 295 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 265 0 0 {name=Cwire_ta model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 235 0 1 {name=l43 lab=ta}
-C {devices/lab_pin.sym} 600 295 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 690 265 0 0 {name=Cwire_tb model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 690 235 0 1 {name=l45 lab=tb}
-C {devices/lab_pin.sym} 690 295 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 265 0 0 {name=Cwire_dr model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 780 235 0 1 {name=l47 lab=dr}
-C {devices/lab_pin.sym} 780 295 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 40 0 0 {name=Mk l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.44p ad=1.14p ps=10.88u pd=8.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 600 -280 0 0 {name=l8 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 600 -200 0 0 {name=l9 sig_type=std_logic lab=cmc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -120 0 0 {name=Md l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 600 -60 0 0 {name=l10 sig_type=std_logic lab=dr}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rd w=0.5u l=17.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=Cwire_outp model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 100 270 0 0 {name=l11 sig_type=std_logic lab=outp}
+C {sg13g2_pr/cap_cpara.sym} 230 300 0 0 {name=Cwire_outn model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 230 270 0 0 {name=l12 sig_type=std_logic lab=outn}
+C {sg13g2_pr/cap_cpara.sym} 360 300 0 0 {name=Cwire_vcm model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 360 270 0 0 {name=l13 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/cap_cpara.sym} 490 300 0 0 {name=Cwire_cmc model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 490 270 0 0 {name=l14 sig_type=std_logic lab=cmc}
+C {sg13g2_pr/cap_cpara.sym} 620 300 0 0 {name=Cwire_vbp model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l15 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=Cwire_vdd model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 750 270 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 880 300 0 0 {name=Cwire_ta model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 880 270 0 0 {name=l17 sig_type=std_logic lab=ta}
+C {sg13g2_pr/cap_cpara.sym} 1010 300 0 0 {name=Cwire_tb model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1010 270 0 0 {name=l18 sig_type=std_logic lab=tb}
+C {sg13g2_pr/cap_cpara.sym} 1140 300 0 0 {name=Cwire_m model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1140 270 0 0 {name=l19 sig_type=std_logic lab=m}
+C {sg13g2_pr/cap_cpara.sym} 1270 300 0 0 {name=Cwire_dr model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1270 270 0 0 {name=l20 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l21 sig_type=std_logic lab=vss}

@@ -4,140 +4,135 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/gen_cells.py, which holds the sizes: edit it, not this file} -400 -520 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p0 lab=outp}
-C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=outn}
-C {devices/ipin.sym} -400 -220 0 0 {name=p2 lab=vcm}
-C {devices/opin.sym} -400 -180 0 0 {name=p3 lab=cmc}
-C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=vbp}
-C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -60 0 0 {name=p6 lab=vss}
-T {resistive sense} 0 -300 0 0 0.3 0.3 {}
-T {206 kohm each side, a loss that gm5} 0 -270 0 0 0.25 0.25 {}
-T {is sized to absorb. short, so the} 0 -245 0 0 0.25 0.25 {}
-T {pole at m stays far above the crossover} 0 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 60 -125 0 0 {name=R1 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 60 -155 0 1 {name=l1 lab=outp}
-C {devices/lab_pin.sym} 60 -95 0 1 {name=l2 lab=m}
-C {sg13g2_pr/rppd.sym} 220 -125 0 0 {name=R2 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 220 -155 0 1 {name=l3 lab=outn}
-C {devices/lab_pin.sym} 220 -95 0 1 {name=l4 lab=m}
-T {error amplifier} 491 -300 0 0 0.3 0.3 {}
-T {2 ua tail, 2 x the bias diode.} 491 -270 0 0 0.25 0.25 {}
-T {s:r:b 2:1:1, small for a fast m node} 491 -245 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 551 -150 0 0 {name=Mt l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.12p ad=1.52p ps=14.12u pd=9.52u
+T {cm load
+ct, eight 30u x 30u mim caps
+(about 10.8 pf) from tap to vss,
+the loop's own load, so it crosses
+over near 3 mhz. the differential
+path never sees it} 60 -590 0 0 0.25 0.25 {}
+T {sense pair
+1 ua tail (8u/2u). ms, at tap (the centre of the r5 pair,
+which carries the cm of v3), feeds the diode mm, and
+mk, 4/5 of mm, takes that current from cmc. mr, at
+vcm, feeds cmc} 400 -590 0 0 0.25 0.25 {}
+T {cmc diode
+md with rd (9 kohm),
+as in meaqf_cmfb} 960 -590 0 0 0.25 0.25 {}
+T {wire loads} 60 200 0 0 0.3 0.3 {}
+T {cmc drives the cm sinks of gm3, gm4 and gm6, hence its larger load} 60 380 0 0 0.25 0.25 {}
+N 40 -240 240 -240 {lab=tap}
+N 240 -240 380 -240 {lab=tap}
+N 240 -240 240 -210 {lab=tap}
+N 240 -150 240 -130 {lab=tc}
+N 240 -70 240 60 {lab=vss}
+N 500 -460 500 -390 {lab=vdd}
+N 500 -360 510 -360 {lab=vdd}
+N 510 -460 510 -360 {lab=vdd}
+N 500 -330 500 -290 {lab=t}
+N 420 -290 420 -270 {lab=t}
+N 420 -290 500 -290 {lab=t}
+N 500 -290 760 -290 {lab=t}
+N 760 -290 760 -270 {lab=t}
+N 420 -240 430 -240 {lab=vdd}
+N 430 -460 430 -240 {lab=vdd}
+N 760 -240 770 -240 {lab=vdd}
+N 770 -460 770 -240 {lab=vdd}
+N 680 -240 720 -240 {lab=vcm}
+N 420 -210 420 -170 {lab=m}
+N 420 -170 420 -130 {lab=m}
+N 420 -170 480 -170 {lab=m}
+N 480 -170 480 -100 {lab=m}
+N 460 -100 480 -100 {lab=m}
+N 480 -100 560 -100 {lab=m}
+N 420 -70 420 60 {lab=vss}
+N 410 -100 420 -100 {lab=vss}
+N 410 -100 410 60 {lab=vss}
+N 600 -130 600 -210 {lab=cmc}
+N 600 -210 760 -210 {lab=cmc}
+N 760 -210 1100 -210 {lab=cmc}
+N 600 -70 600 60 {lab=vss}
+N 600 -100 610 -100 {lab=vss}
+N 610 -100 610 60 {lab=vss}
+N 1100 -250 1100 -210 {lab=cmc}
+N 1100 -210 1100 -170 {lab=cmc}
+N 1100 -170 1100 -130 {lab=cmc}
+N 1100 -250 1260 -250 {lab=cmc}
+N 1040 -170 1100 -170 {lab=cmc}
+N 1040 -170 1040 -100 {lab=cmc}
+N 1040 -100 1060 -100 {lab=cmc}
+N 1100 -100 1110 -100 {lab=vss}
+N 1110 -100 1110 60 {lab=vss}
+N 1100 -70 1100 -50 {lab=dr}
+N 1100 -50 1100 -30 {lab=dr}
+N 1100 30 1100 60 {lab=vss}
+N 40 -460 430 -460 {lab=vdd}
+N 430 -460 500 -460 {lab=vdd}
+N 500 -460 510 -460 {lab=vdd}
+N 510 -460 770 -460 {lab=vdd}
+N 40 60 240 60 {lab=vss}
+N 240 60 410 60 {lab=vss}
+N 410 60 420 60 {lab=vss}
+N 420 60 600 60 {lab=vss}
+N 600 60 610 60 {lab=vss}
+N 610 60 1100 60 {lab=vss}
+N 1100 60 1110 60 {lab=vss}
+N 100 330 230 330 {lab=vss}
+N 230 330 360 330 {lab=vss}
+N 360 330 490 330 {lab=vss}
+N 490 330 620 330 {lab=vss}
+N 620 330 750 330 {lab=vss}
+N 750 330 880 330 {lab=vss}
+N 880 330 1010 330 {lab=vss}
+N 1010 330 1040 330 {lab=vss}
+C {devices/ipin.sym} 40 -240 0 0 {name=p1 lab=tap}
+C {devices/ipin.sym} 40 -160 0 0 {name=p2 lab=vcm}
+C {devices/opin.sym} 1260 -250 0 0 {name=p3 lab=cmc}
+C {devices/ipin.sym} 40 -380 0 0 {name=p4 lab=vbp}
+C {devices/iopin.sym} 40 -460 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} 40 60 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 240 -100 0 0 {name=Ct[7:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -360 0 0 {name=Mt l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 571 -180 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 531 -150 0 0 {name=l6 lab=vbp}
-C {devices/lab_pin.sym} 571 -120 0 1 {name=l7 lab=t}
-C {devices/lab_pin.sym} 571 -150 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 711 -150 0 0 {name=Ms l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 460 -360 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=Ms l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 731 -180 0 1 {name=l9 lab=t}
-C {devices/lab_pin.sym} 691 -150 0 0 {name=l10 lab=m}
-C {devices/lab_pin.sym} 731 -120 0 1 {name=l11 lab=ds}
-C {devices/lab_pin.sym} 731 -150 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 871 -150 0 0 {name=Mr l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -240 0 0 {name=Mr l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 891 -180 0 1 {name=l13 lab=t}
-C {devices/lab_pin.sym} 851 -150 0 0 {name=l14 lab=vcm}
-C {devices/lab_pin.sym} 891 -120 0 1 {name=l15 lab=cmc}
-C {devices/lab_pin.sym} 891 -150 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1031 -150 0 0 {name=Mb l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {devices/lab_pin.sym} 420 -290 0 0 {name=l2 sig_type=std_logic lab=t}
+C {devices/lab_pin.sym} 680 -240 0 0 {name=l3 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 1 {name=Mm l=2u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1051 -180 0 1 {name=l17 lab=t}
-C {devices/lab_pin.sym} 1011 -150 0 0 {name=l18 lab=vcm}
-C {devices/lab_pin.sym} 1051 -120 0 1 {name=l19 lab=bk}
-C {devices/lab_pin.sym} 1051 -150 0 1 {name=l20 lab=vdd}
-T {cmc diode} 1211 -300 0 0 0.3 0.3 {}
-T {twice the meaqf_ota cm sinks with 0.65 ua fixed:} 1211 -270 0 0 0.25 0.25 {}
-T {half the loop gain of a 1:1 diode against} 1211 -245 0 0 0.25 0.25 {}
-T {v3's small cm load, and 0.3 to 0.8 ua a sink} 1211 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1271 -125 0 0 {name=Mf l=4u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.884p ad=0.884p ps=5.88u pd=5.88u
+C {devices/lab_pin.sym} 480 -170 0 1 {name=l4 sig_type=std_logic lab=m}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -100 0 0 {name=Mk l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.06p ad=0.76p ps=8.12u pd=5.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1291 -155 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 1251 -125 0 0 {name=l22 lab=vbp}
-C {devices/lab_pin.sym} 1291 -95 0 1 {name=l23 lab=cmc}
-C {devices/lab_pin.sym} 1291 -125 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1431 -125 0 0 {name=Md l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.02p ad=0.57p ps=7.36u pd=3.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=Md l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1451 -155 0 1 {name=l25 lab=cmc}
-C {devices/lab_pin.sym} 1411 -125 0 0 {name=l26 lab=cmc}
-C {devices/lab_pin.sym} 1451 -95 0 1 {name=l27 lab=dr}
-C {devices/lab_pin.sym} 1451 -125 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 1591 -125 0 0 {name=Rd w=0.5u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1591 -155 0 1 {name=l29 lab=dr}
-C {devices/lab_pin.sym} 1591 -95 0 1 {name=l30 lab=vss}
-T {comparator} 0 60 0 0 0.3 0.3 {}
-T {msk at 20 x msd holds bk low while ms conducts.} 0 90 0 0 0.25 0.25 {}
-T {once the cm is about 0.15 v above vcm ms starves,} 0 115 0 0 0.25 0.25 {}
-T {bk rises and mkp, mkn pull v3 down} 0 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 235 0 0 {name=Msd l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 80 205 0 1 {name=l31 lab=ds}
-C {devices/lab_pin.sym} 40 235 0 0 {name=l32 lab=ds}
-C {devices/lab_pin.sym} 80 265 0 1 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 80 235 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 235 0 0 {name=Msk l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 240 205 0 1 {name=l35 lab=bk}
-C {devices/lab_pin.sym} 200 235 0 0 {name=l36 lab=ds}
-C {devices/lab_pin.sym} 240 265 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 240 235 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 235 0 0 {name=Mkp l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 400 205 0 1 {name=l39 lab=outp}
-C {devices/lab_pin.sym} 360 235 0 0 {name=l40 lab=bk}
-C {devices/lab_pin.sym} 400 265 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 400 235 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 235 0 0 {name=Mkn l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 560 205 0 1 {name=l43 lab=outn}
-C {devices/lab_pin.sym} 520 235 0 0 {name=l44 lab=bk}
-C {devices/lab_pin.sym} 560 265 0 1 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 560 235 0 1 {name=l46 lab=vss}
-T {cmc drives the cm sinks of gm3 to gm6, hence its larger load} 0 460 0 0 0.25 0.25 {}
-T {wire loads} 0 525 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 60 625 0 0 {name=Cwire_outp model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 60 595 0 1 {name=l47 lab=outp}
-C {devices/lab_pin.sym} 60 655 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 625 0 0 {name=Cwire_outn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 150 595 0 1 {name=l49 lab=outn}
-C {devices/lab_pin.sym} 150 655 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 625 0 0 {name=Cwire_vcm model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 240 595 0 1 {name=l51 lab=vcm}
-C {devices/lab_pin.sym} 240 655 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 330 625 0 0 {name=Cwire_cmc model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 330 595 0 1 {name=l53 lab=cmc}
-C {devices/lab_pin.sym} 330 655 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 625 0 0 {name=Cwire_vbp model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 420 595 0 1 {name=l55 lab=vbp}
-C {devices/lab_pin.sym} 420 655 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 510 625 0 0 {name=Cwire_vdd model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 510 595 0 1 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 510 655 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 625 0 0 {name=Cwire_m model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 595 0 1 {name=l59 lab=m}
-C {devices/lab_pin.sym} 600 655 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 690 625 0 0 {name=Cwire_t model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 690 595 0 1 {name=l61 lab=t}
-C {devices/lab_pin.sym} 690 655 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 625 0 0 {name=Cwire_ds model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 780 595 0 1 {name=l63 lab=ds}
-C {devices/lab_pin.sym} 780 655 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 870 625 0 0 {name=Cwire_bk model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 870 595 0 1 {name=l65 lab=bk}
-C {devices/lab_pin.sym} 870 655 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 625 0 0 {name=Cwire_dr model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 960 595 0 1 {name=l67 lab=dr}
-C {devices/lab_pin.sym} 960 655 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 1100 -50 0 0 {name=l5 sig_type=std_logic lab=dr}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=Rd w=0.5u l=17.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=Cwire_tap model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 100 270 0 0 {name=l6 sig_type=std_logic lab=tap}
+C {sg13g2_pr/cap_cpara.sym} 230 300 0 0 {name=Cwire_vcm model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 230 270 0 0 {name=l7 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/cap_cpara.sym} 360 300 0 0 {name=Cwire_cmc model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 360 270 0 0 {name=l8 sig_type=std_logic lab=cmc}
+C {sg13g2_pr/cap_cpara.sym} 490 300 0 0 {name=Cwire_vbp model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 490 270 0 0 {name=l9 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cpara.sym} 620 300 0 0 {name=Cwire_vdd model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=Cwire_t model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 750 270 0 0 {name=l11 sig_type=std_logic lab=t}
+C {sg13g2_pr/cap_cpara.sym} 880 300 0 0 {name=Cwire_m model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 880 270 0 0 {name=l12 sig_type=std_logic lab=m}
+C {sg13g2_pr/cap_cpara.sym} 1010 300 0 0 {name=Cwire_dr model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1010 270 0 0 {name=l13 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 1040 330 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 240 -180 0 0 {name=Rt w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rt, 5 kohm, puts a zero near 3 mhz
+in the cm loop for its margin} 260 -220 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 240 -140 0 0 {name=ltc sig_type=std_logic lab=tc}

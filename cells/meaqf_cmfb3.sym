@@ -8,29 +8,26 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 120 130 120 {}
-L 4 -130 -20 -130 120 {}
-L 4 130 -20 130 120 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=outp dir=inout}
+L 4 -130 100 130 100 {}
+L 4 -130 -20 -130 100 {}
+L 4 130 -20 130 100 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=tap dir=in}
 L 4 -150 0 -130 0 {}
-T {outp} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=outn dir=inout}
+T {tap} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=vcm dir=in}
 L 4 -150 20 -130 20 {}
-T {outn} -125 16 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=vcm dir=in}
-L 4 -150 40 -130 40 {}
-T {vcm} -125 36 0 0 0.2 0.2 {}
+T {vcm} -125 16 0 0 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=cmc dir=out}
 L 4 150 0 130 0 {}
 T {cmc} 125 -4 0 1 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=vbp dir=in}
+B 5 -152.5 37.5 -147.5 42.5 {name=vbp dir=in}
+L 4 -150 40 -130 40 {}
+T {vbp} -125 36 0 0 0.2 0.2 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=vdd dir=inout}
 L 4 -150 60 -130 60 {}
-T {vbp} -125 56 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=vdd dir=inout}
+T {vdd} -125 56 0 0 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=vss dir=inout}
 L 4 -150 80 -130 80 {}
-T {vdd} -125 76 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=vss dir=inout}
-L 4 -150 100 -130 100 {}
-T {vss} -125 96 0 0 0.2 0.2 {}
-T {@symname} -60 125 0 0 0.3 0.3 {}
+T {vss} -125 76 0 0 0.2 0.2 {}
+T {@symname} -60 105 0 0 0.3 0.3 {}
 T {@name} -130 -40 0 0 0.3 0.3 {}

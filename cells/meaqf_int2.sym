@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 240 130 240 {}
-L 4 -130 -20 -130 240 {}
-L 4 130 -20 130 240 {}
+L 4 -130 280 130 280 {}
+L 4 -130 -20 -130 280 {}
+L 4 130 -20 130 280 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=inp dir=in}
 L 4 -150 0 -130 0 {}
 T {inp} -125 -4 0 0 0.2 0.2 {}
@@ -44,14 +44,20 @@ T {vcm} -125 136 0 0 0.2 0.2 {}
 B 5 -152.5 157.5 -147.5 162.5 {name=vbp dir=in}
 L 4 -150 160 -130 160 {}
 T {vbp} -125 156 0 0 0.2 0.2 {}
-B 5 -152.5 177.5 -147.5 182.5 {name=vbc dir=in}
+B 5 -152.5 177.5 -147.5 182.5 {name=vbo dir=in}
 L 4 -150 180 -130 180 {}
-T {vbc} -125 176 0 0 0.2 0.2 {}
-B 5 -152.5 197.5 -147.5 202.5 {name=vdd dir=inout}
+T {vbo} -125 176 0 0 0.2 0.2 {}
+B 5 -152.5 197.5 -147.5 202.5 {name=vbn dir=in}
 L 4 -150 200 -130 200 {}
-T {vdd} -125 196 0 0 0.2 0.2 {}
-B 5 -152.5 217.5 -147.5 222.5 {name=vss dir=inout}
+T {vbn} -125 196 0 0 0.2 0.2 {}
+B 5 -152.5 217.5 -147.5 222.5 {name=vbc dir=in}
 L 4 -150 220 -130 220 {}
-T {vss} -125 216 0 0 0.2 0.2 {}
-T {@symname} -60 245 0 0 0.3 0.3 {}
+T {vbc} -125 216 0 0 0.2 0.2 {}
+B 5 -152.5 237.5 -147.5 242.5 {name=vdd dir=inout}
+L 4 -150 240 -130 240 {}
+T {vdd} -125 236 0 0 0.2 0.2 {}
+B 5 -152.5 257.5 -147.5 262.5 {name=vss dir=inout}
+L 4 -150 260 -130 260 {}
+T {vss} -125 256 0 0 0.2 0.2 {}
+T {@symname} -60 285 0 0 0.3 0.3 {}
 T {@name} -130 -40 0 0 0.3 0.3 {}

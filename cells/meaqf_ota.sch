@@ -4,245 +4,384 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/gen_cells.py, which holds the sizes: edit it, not this file} -400 -520 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p0 lab=inp}
-C {devices/ipin.sym} -400 -260 0 0 {name=p1 lab=inn}
-C {devices/opin.sym} -400 -220 0 0 {name=p2 lab=outp}
-C {devices/opin.sym} -400 -180 0 0 {name=p3 lab=outn}
-C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=sp}
-C {devices/iopin.sym} -400 -100 0 0 {name=p5 lab=sn}
-C {devices/ipin.sym} -400 -60 0 0 {name=p6 lab=cmc}
-C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=vbp}
-C {devices/ipin.sym} -400 20 0 0 {name=p8 lab=vbc}
-C {devices/iopin.sym} -400 60 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -400 100 0 0 {name=p10 lab=vss}
-T {tails} 0 -300 0 0 0.3 0.3 {}
-T {5.5 ua each, 5.5 x the bias diode. l = 8u, so} 0 -270 0 0 0.25 0.25 {}
-T {that in gm5, whose input is its output,} 0 -245 0 0 0.25 0.25 {}
-T {the cm feedback through their gds stays} 0 -220 0 0 0.25 0.25 {}
-T {below the other conductances on v3} 0 -195 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -100 0 0 {name=Mtp l=8u w=44u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X
-as=8.96p ad=8.36p ps=56.96u pd=52.36u
+T {tails
+7.5 ua each, fifteen 4u fingers of the bias
+diode, weak inversion for the cm window at ss_hot} 60 -810 0 0 0.25 0.25 {}
+T {input pair
+40u/0.5u, weak inversion} 60 -720 0 0 0.25 0.25 {}
+T {degeneration
+about 23 kohm each side,
+gm near 17 us with delta
+about 0.2} 480 -450 0 0 0.25 0.25 {}
+T {mirror, diode side
+cascodes at vbc. the mirror
+runs in weak inversion with
+4.5 kohm rs under each device,
+gm rs about 0.9} 480 -330 0 0 0.25 0.25 {}
+T {level shift
+rlsp, rlsn (about 170 kohm)
+drop dp, dn to the mirror gates.
+mgp, mgn at vbn sink 1 ua
+ptat through them, so the
+diode-side cascode and the
+mirror both stay saturated at
+ff_hot, where the mirror vgs is
+below two vdsat} 480 -200 0 0 0.25 0.25 {}
+T {output sources
+self-cascoded at vbo. mpop, mpon, seven 4u/16u
+fingers of the vbo diode, at a large vov for low noise. mqop, mqon are wide and
+in weak inversion, so the lower device keeps
+most of its vsd and the output conductance falls} 1100 -830 0 0 0.25 0.25 {}
+T {mirror, output side
+1:1 copy of the diode side, its rs
+nodes brought out as sp and sn} 1100 -720 0 0 0.25 0.25 {}
+T {cm sinks
+nine 1u/2u fingers over 1 kohm, nine times the meaqf_cmfb
+diode, so they can sink more than a whole
+output source and no node pair can latch at vdd} 1600 -830 0 0 0.25 0.25 {}
+T {wire loads} 60 160 0 0 0.3 0.3 {}
+N 40 -540 280 -540 {lab=vbp}
+N 320 -640 320 -570 {lab=vdd}
+N 320 -540 330 -540 {lab=vdd}
+N 330 -640 330 -540 {lab=vdd}
+N 320 -510 320 -480 {lab=s1}
+N 320 -480 320 -450 {lab=s1}
+N 40 -420 280 -420 {lab=inp}
+N 320 -420 330 -420 {lab=s1}
+N 330 -480 330 -420 {lab=s1}
+N 320 -480 330 -480 {lab=s1}
+N 330 -480 390 -480 {lab=s1}
+N 450 -480 530 -480 {lab=mid}
+N 530 -480 610 -480 {lab=mid}
+N 670 -480 770 -480 {lab=s2}
+N 770 -480 780 -480 {lab=s2}
+N 320 -390 320 -350 {lab=dp}
+N 320 -350 320 -310 {lab=dp}
+N 160 -350 320 -350 {lab=dp}
+N 160 -350 160 -300 {lab=dp}
+N 160 -240 160 -200 {lab=gp}
+N 160 -200 160 -160 {lab=gp}
+N 160 -160 160 -130 {lab=gp}
+N 160 -160 280 -160 {lab=gp}
+N 40 -100 120 -100 {lab=vbn}
+N 160 -100 170 -100 {lab=vss}
+N 170 -100 170 60 {lab=vss}
+N 160 -70 160 60 {lab=vss}
+N 320 -250 320 -220 {lab=kdp}
+N 320 -220 320 -190 {lab=kdp}
+N 320 -280 330 -280 {lab=vss}
+N 330 -280 330 -160 {lab=vss}
+N 330 -160 330 60 {lab=vss}
+N 320 -160 330 -160 {lab=vss}
+N 320 -10 320 60 {lab=vss}
+N 320 -130 320 -100 {lab=rdp}
+N 320 -100 320 -70 {lab=rdp}
+N 780 -640 780 -570 {lab=vdd}
+N 770 -540 780 -540 {lab=vdd}
+N 770 -640 770 -540 {lab=vdd}
+N 780 -510 780 -480 {lab=s2}
+N 780 -480 780 -450 {lab=s2}
+N 770 -420 780 -420 {lab=s2}
+N 770 -480 770 -420 {lab=s2}
+N 780 -390 780 -350 {lab=dn}
+N 780 -350 780 -310 {lab=dn}
+N 780 -350 940 -350 {lab=dn}
+N 940 -350 940 -300 {lab=dn}
+N 940 -240 940 -200 {lab=gn}
+N 940 -200 940 -160 {lab=gn}
+N 940 -160 940 -130 {lab=gn}
+N 820 -160 940 -160 {lab=gn}
+N 930 -100 940 -100 {lab=vss}
+N 930 -100 930 60 {lab=vss}
+N 940 -70 940 60 {lab=vss}
+N 780 -250 780 -220 {lab=kdn}
+N 780 -220 780 -190 {lab=kdn}
+N 770 -280 780 -280 {lab=vss}
+N 770 -280 770 -160 {lab=vss}
+N 770 -160 770 60 {lab=vss}
+N 770 -160 780 -160 {lab=vss}
+N 780 10 780 60 {lab=vss}
+N 780 -130 780 -100 {lab=rdn}
+N 780 -100 780 -50 {lab=rdn}
+N 1160 -640 1160 -570 {lab=vdd}
+N 1160 -540 1170 -540 {lab=vdd}
+N 1170 -640 1170 -540 {lab=vdd}
+N 1170 -540 1170 -420 {lab=vdd}
+N 1160 -420 1170 -420 {lab=vdd}
+N 1160 -510 1160 -480 {lab=qp}
+N 1160 -480 1160 -450 {lab=qp}
+N 1160 -390 1160 -360 {lab=outp}
+N 1160 -360 1160 -310 {lab=outp}
+N 1160 -250 1160 -220 {lab=kp}
+N 1160 -220 1160 -190 {lab=kp}
+N 1160 -280 1170 -280 {lab=vss}
+N 1170 -280 1170 -160 {lab=vss}
+N 1170 -160 1170 60 {lab=vss}
+N 1160 -160 1170 -160 {lab=vss}
+N 1160 30 1160 60 {lab=vss}
+N 1160 -130 1160 -100 {lab=sp}
+N 1160 -100 1160 -30 {lab=sp}
+N 1160 -220 1360 -220 {lab=kp}
+N 1360 -220 1360 -190 {lab=kp}
+N 1350 -160 1360 -160 {lab=vss}
+N 1350 -160 1350 60 {lab=vss}
+N 1360 30 1360 60 {lab=vss}
+N 1360 -130 1360 -100 {lab=ksp}
+N 1360 -100 1360 -30 {lab=ksp}
+N 1640 -640 1640 -570 {lab=vdd}
+N 1640 -540 1650 -540 {lab=vdd}
+N 1650 -640 1650 -540 {lab=vdd}
+N 1650 -540 1650 -420 {lab=vdd}
+N 1640 -420 1650 -420 {lab=vdd}
+N 1640 -510 1640 -480 {lab=qn}
+N 1640 -480 1640 -450 {lab=qn}
+N 1640 -390 1640 -360 {lab=outn}
+N 1640 -360 1640 -310 {lab=outn}
+N 1640 -250 1640 -220 {lab=kn}
+N 1640 -220 1640 -190 {lab=kn}
+N 1640 -280 1650 -280 {lab=vss}
+N 1650 -280 1650 -160 {lab=vss}
+N 1650 -160 1650 60 {lab=vss}
+N 1640 -160 1650 -160 {lab=vss}
+N 1640 10 1640 60 {lab=vss}
+N 1640 -130 1640 -100 {lab=sn}
+N 1640 -100 1640 -50 {lab=sn}
+N 1640 -220 1840 -220 {lab=kn}
+N 1840 -220 1840 -190 {lab=kn}
+N 1830 -160 1840 -160 {lab=vss}
+N 1830 -160 1830 60 {lab=vss}
+N 1840 -10 1840 60 {lab=vss}
+N 1840 -130 1840 -100 {lab=ksn}
+N 1840 -100 1840 -70 {lab=ksn}
+N 1640 -360 2060 -360 {lab=outn}
+N 40 -640 320 -640 {lab=vdd}
+N 320 -640 330 -640 {lab=vdd}
+N 330 -640 770 -640 {lab=vdd}
+N 770 -640 780 -640 {lab=vdd}
+N 780 -640 1160 -640 {lab=vdd}
+N 1160 -640 1170 -640 {lab=vdd}
+N 1170 -640 1640 -640 {lab=vdd}
+N 1640 -640 1650 -640 {lab=vdd}
+N 40 60 160 60 {lab=vss}
+N 160 60 170 60 {lab=vss}
+N 170 60 320 60 {lab=vss}
+N 320 60 330 60 {lab=vss}
+N 330 60 770 60 {lab=vss}
+N 770 60 780 60 {lab=vss}
+N 780 60 930 60 {lab=vss}
+N 930 60 940 60 {lab=vss}
+N 940 60 1160 60 {lab=vss}
+N 1160 60 1170 60 {lab=vss}
+N 1170 60 1350 60 {lab=vss}
+N 1350 60 1360 60 {lab=vss}
+N 1360 60 1640 60 {lab=vss}
+N 1640 60 1650 60 {lab=vss}
+N 1650 60 1830 60 {lab=vss}
+N 1830 60 1840 60 {lab=vss}
+N 100 290 230 290 {lab=vss}
+N 230 290 360 290 {lab=vss}
+N 360 290 490 290 {lab=vss}
+N 490 290 620 290 {lab=vss}
+N 620 290 750 290 {lab=vss}
+N 750 290 880 290 {lab=vss}
+N 880 290 1010 290 {lab=vss}
+N 1010 290 1140 290 {lab=vss}
+N 1140 290 1270 290 {lab=vss}
+N 1270 290 1400 290 {lab=vss}
+N 1400 290 1530 290 {lab=vss}
+N 1530 290 1660 290 {lab=vss}
+N 1660 290 1790 290 {lab=vss}
+N 1790 290 1920 290 {lab=vss}
+N 1920 290 1950 290 {lab=vss}
+N 100 490 230 490 {lab=vss}
+N 230 490 360 490 {lab=vss}
+N 360 490 490 490 {lab=vss}
+N 490 490 620 490 {lab=vss}
+N 620 490 750 490 {lab=vss}
+N 750 490 880 490 {lab=vss}
+N 880 490 1010 490 {lab=vss}
+N 1010 490 1140 490 {lab=vss}
+N 1140 490 1270 490 {lab=vss}
+N 1270 490 1400 490 {lab=vss}
+N 1400 490 1530 490 {lab=vss}
+N 1530 490 1660 490 {lab=vss}
+N 1660 490 1790 490 {lab=vss}
+N 1790 490 1820 490 {lab=vss}
+C {devices/ipin.sym} 40 -420 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 40 -340 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 2060 -400 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} 2060 -360 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} 2060 -320 0 0 {name=p5 lab=sp}
+C {devices/iopin.sym} 2060 -280 0 0 {name=p6 lab=sn}
+C {devices/ipin.sym} 40 -220 0 0 {name=p7 lab=cmc}
+C {devices/ipin.sym} 40 -540 0 0 {name=p8 lab=vbp}
+C {devices/ipin.sym} 40 -160 0 0 {name=p9 lab=vbo}
+C {devices/ipin.sym} 40 -100 0 0 {name=p10 lab=vbn}
+C {devices/ipin.sym} 40 -280 0 0 {name=p11 lab=vbc}
+C {devices/iopin.sym} 40 -640 0 1 {name=p12 lab=vdd}
+C {devices/iopin.sym} 40 60 0 1 {name=p13 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -540 0 0 {name=Mtp l=2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
+as=12p ad=12p ps=70u pd=70u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 80 -130 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 40 -100 0 0 {name=l2 lab=vbp}
-C {devices/lab_pin.sym} 80 -70 0 1 {name=l3 lab=s1}
-C {devices/lab_pin.sym} 80 -100 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -100 0 0 {name=Mtn l=8u w=44u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X
-as=8.96p ad=8.36p ps=56.96u pd=52.36u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 240 -130 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 200 -100 0 0 {name=l6 lab=vbp}
-C {devices/lab_pin.sym} 240 -70 0 1 {name=l7 lab=s2}
-C {devices/lab_pin.sym} 240 -100 0 1 {name=l8 lab=vdd}
-T {input pair} 545 -300 0 0 0.3 0.3 {}
-T {weak inversion, gm/id about 25} 545 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 605 -175 0 0 {name=Mip l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=Mip l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 625 -205 0 1 {name=l9 lab=s1}
-C {devices/lab_pin.sym} 585 -175 0 0 {name=l10 lab=inp}
-C {devices/lab_pin.sym} 625 -145 0 1 {name=l11 lab=dp}
-C {devices/lab_pin.sym} 625 -175 0 1 {name=l12 lab=s1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 765 -175 0 0 {name=Min l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 320 -480 0 0 {name=l1 sig_type=std_logic lab=s1}
+C {sg13g2_pr/rppd.sym} 420 -480 3 0 {name=R1 w=0.5u l=44.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 530 -480 0 0 {name=l2 sig_type=std_logic lab=mid}
+C {sg13g2_pr/rppd.sym} 640 -480 3 0 {name=R2 w=0.5u l=44.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 780 -480 0 1 {name=l3 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 160 -350 0 0 {name=l4 sig_type=std_logic lab=dp}
+C {sg13g2_pr/rppd.sym} 160 -270 0 1 {name=Rlsp w=0.5u l=336.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l5 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -100 0 0 {name=Mgp l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=Mcdp l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 280 -280 0 0 {name=l6 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 320 -220 0 0 {name=l7 sig_type=std_logic lab=kdp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=Mmdp l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 320 -40 0 1 {name=Rdp w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 320 -100 0 0 {name=l8 sig_type=std_logic lab=rdp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -540 0 1 {name=Mtn l=2u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
+as=12p ad=12p ps=70u pd=70u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 -540 0 1 {name=l9 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 1 {name=Min l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 785 -205 0 1 {name=l13 lab=s2}
-C {devices/lab_pin.sym} 745 -175 0 0 {name=l14 lab=inn}
-C {devices/lab_pin.sym} 785 -145 0 1 {name=l15 lab=dn}
-C {devices/lab_pin.sym} 785 -175 0 1 {name=l16 lab=s2}
-T {degeneration} 955 -300 0 0 0.3 0.3 {}
-T {19.6 kohm each side, delta about 0.37} 955 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1015 -175 0 0 {name=R1 w=0.5u l=37.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1015 -205 0 1 {name=l17 lab=s1}
-C {devices/lab_pin.sym} 1015 -145 0 1 {name=l18 lab=mid}
-C {sg13g2_pr/rppd.sym} 1175 -175 0 0 {name=R2 w=0.5u l=37.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1175 -205 0 1 {name=l19 lab=mid}
-C {devices/lab_pin.sym} 1175 -145 0 1 {name=l20 lab=s2}
-T {mirror, diode side} 0 60 0 0 0.3 0.3 {}
-T {10 kohm rs under each device, gm rs about 1.1.} 0 90 0 0 0.25 0.25 {}
-T {cascodes at vbc hold all four mirror devices} 0 115 0 0 0.25 0.25 {}
-T {at equal vds, which keeps the 1:1 ratio} 0 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 235 0 0 {name=Mcdp l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 820 -420 0 1 {name=l10 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 940 -350 0 1 {name=l11 sig_type=std_logic lab=dn}
+C {sg13g2_pr/rppd.sym} 940 -270 0 0 {name=Rlsn w=0.5u l=336.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 940 -200 0 1 {name=l12 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 1 {name=Mgn l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 980 -100 0 1 {name=l13 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -280 0 1 {name=Mcdn l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 80 205 0 1 {name=l21 lab=dp}
-C {devices/lab_pin.sym} 40 235 0 0 {name=l22 lab=vbc}
-C {devices/lab_pin.sym} 80 265 0 1 {name=l23 lab=kdp}
-C {devices/lab_pin.sym} 80 235 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 235 0 0 {name=Mcdn l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 820 -280 0 1 {name=l14 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 780 -220 0 1 {name=l15 sig_type=std_logic lab=kdn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 1 {name=Mmdn l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 780 -20 0 1 {name=Rdn w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l16 sig_type=std_logic lab=rdn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -540 0 0 {name=Mpop l=16u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.92p ad=5.92p ps=34.96u pd=34.96u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 -540 0 0 {name=l17 sig_type=std_logic lab=vbo}
+C {devices/lab_pin.sym} 1160 -480 0 0 {name=l18 sig_type=std_logic lab=qp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -420 0 0 {name=Mqop l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+as=18.2p ad=15.2p ps=103.64u pd=83.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 -420 0 0 {name=l19 sig_type=std_logic lab=vbo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -280 0 0 {name=Mcop l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 240 205 0 1 {name=l25 lab=dn}
-C {devices/lab_pin.sym} 200 235 0 0 {name=l26 lab=vbc}
-C {devices/lab_pin.sym} 240 265 0 1 {name=l27 lab=kdn}
-C {devices/lab_pin.sym} 240 235 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 235 0 0 {name=Mmdp l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+C {devices/lab_pin.sym} 1120 -280 0 0 {name=l20 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1160 -220 0 0 {name=l21 sig_type=std_logic lab=kp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -160 0 0 {name=Mmop l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 400 205 0 1 {name=l29 lab=kdp}
-C {devices/lab_pin.sym} 360 235 0 0 {name=l30 lab=dp}
-C {devices/lab_pin.sym} 400 265 0 1 {name=l31 lab=rdp}
-C {devices/lab_pin.sym} 400 235 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 235 0 0 {name=Mmdn l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+C {devices/lab_pin.sym} 1120 -160 0 0 {name=l22 sig_type=std_logic lab=gp}
+C {sg13g2_pr/rppd.sym} 1160 0 0 1 {name=Rsp w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1160 -100 0 0 {name=l23 sig_type=std_logic lab=sp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -160 0 1 {name=Mkp l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.86p ad=1.86p ps=13.72u pd=13.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 560 205 0 1 {name=l33 lab=kdn}
-C {devices/lab_pin.sym} 520 235 0 0 {name=l34 lab=dn}
-C {devices/lab_pin.sym} 560 265 0 1 {name=l35 lab=rdn}
-C {devices/lab_pin.sym} 560 235 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/rppd.sym} 700 235 0 0 {name=Rdp w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 700 205 0 1 {name=l37 lab=rdp}
-C {devices/lab_pin.sym} 700 265 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/rppd.sym} 860 235 0 0 {name=Rdn w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 860 205 0 1 {name=l39 lab=rdn}
-C {devices/lab_pin.sym} 860 265 0 1 {name=l40 lab=vss}
-T {mirror, output side} 0 420 0 0 0.3 0.3 {}
-T {1:1 copy of the diode side, its rs} 0 450 0 0 0.25 0.25 {}
-T {nodes brought out as sp and sn} 0 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 570 0 0 {name=Mmop l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+C {devices/lab_pin.sym} 1400 -160 0 1 {name=l24 sig_type=std_logic lab=cmc}
+C {sg13g2_pr/rppd.sym} 1360 0 0 0 {name=Rkp w=0.5u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1360 -100 0 1 {name=l25 sig_type=std_logic lab=ksp}
+C {devices/lab_pin.sym} 1160 -360 0 0 {name=l26 sig_type=std_logic lab=outp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -540 0 0 {name=Mpon l=16u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.92p ad=5.92p ps=34.96u pd=34.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 80 540 0 1 {name=l41 lab=kp}
-C {devices/lab_pin.sym} 40 570 0 0 {name=l42 lab=dp}
-C {devices/lab_pin.sym} 80 600 0 1 {name=l43 lab=sp}
-C {devices/lab_pin.sym} 80 570 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 570 0 0 {name=Mmon l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+C {devices/lab_pin.sym} 1600 -540 0 0 {name=l27 sig_type=std_logic lab=vbo}
+C {devices/lab_pin.sym} 1640 -480 0 0 {name=l28 sig_type=std_logic lab=qn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -420 0 0 {name=Mqon l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+as=18.2p ad=15.2p ps=103.64u pd=83.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 240 540 0 1 {name=l45 lab=kn}
-C {devices/lab_pin.sym} 200 570 0 0 {name=l46 lab=dn}
-C {devices/lab_pin.sym} 240 600 0 1 {name=l47 lab=sn}
-C {devices/lab_pin.sym} 240 570 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/rppd.sym} 380 570 0 0 {name=Rsp w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 380 540 0 1 {name=l49 lab=sp}
-C {devices/lab_pin.sym} 380 600 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/rppd.sym} 540 570 0 0 {name=Rsn w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 540 540 0 1 {name=l51 lab=sn}
-C {devices/lab_pin.sym} 540 600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 570 0 0 {name=Mcop l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 1600 -420 0 0 {name=l29 sig_type=std_logic lab=vbo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -280 0 0 {name=Mcon l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 720 540 0 1 {name=l53 lab=outp}
-C {devices/lab_pin.sym} 680 570 0 0 {name=l54 lab=vbc}
-C {devices/lab_pin.sym} 720 600 0 1 {name=l55 lab=kp}
-C {devices/lab_pin.sym} 720 570 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 570 0 0 {name=Mcon l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=10.6p ad=7.6p ps=62.12u pd=41.52u
+C {devices/lab_pin.sym} 1600 -280 0 0 {name=l30 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1640 -220 0 0 {name=l31 sig_type=std_logic lab=kn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -160 0 0 {name=Mmon l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 880 540 0 1 {name=l57 lab=outn}
-C {devices/lab_pin.sym} 840 570 0 0 {name=l58 lab=vbc}
-C {devices/lab_pin.sym} 880 600 0 1 {name=l59 lab=kn}
-C {devices/lab_pin.sym} 880 570 0 1 {name=l60 lab=vss}
-T {output sources} 1040 420 0 0 0.3 0.3 {}
-T {6.0 ua, 0.5 ua above the mirror so the} 1040 450 0 0 0.25 0.25 {}
-T {cm sink has a nominal current} 1040 475 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 570 0 0 {name=Mpop l=4u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-as=5.16p ad=4.56p ps=33.16u pd=28.56u
+C {devices/lab_pin.sym} 1600 -160 0 0 {name=l32 sig_type=std_logic lab=gn}
+C {sg13g2_pr/rppd.sym} 1640 -20 0 0 {name=Rsn w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1640 -100 0 0 {name=l33 sig_type=std_logic lab=sn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -160 0 1 {name=Mkn l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.86p ad=1.86p ps=13.72u pd=13.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1120 540 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1080 570 0 0 {name=l62 lab=vbp}
-C {devices/lab_pin.sym} 1120 600 0 1 {name=l63 lab=outp}
-C {devices/lab_pin.sym} 1120 570 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 570 0 0 {name=Mpon l=4u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-as=5.16p ad=4.56p ps=33.16u pd=28.56u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1280 540 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 1240 570 0 0 {name=l66 lab=vbp}
-C {devices/lab_pin.sym} 1280 600 0 1 {name=l67 lab=outn}
-C {devices/lab_pin.sym} 1280 570 0 1 {name=l68 lab=vdd}
-T {cm sinks} 0 780 0 0 0.3 0.3 {}
-T {12 x the meaqf_cmfb diode, so the loop can} 0 810 0 0 0.25 0.25 {}
-T {sink 12 x its nominal current and pull} 0 835 0 0 0.25 0.25 {}
-T {a node pair off vdd. small, so that cmc} 0 860 0 0 0.25 0.25 {}
-T {stays fast in the v3 loop} 0 885 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 980 0 0 {name=Mkp l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 80 950 0 1 {name=l69 lab=kp}
-C {devices/lab_pin.sym} 40 980 0 0 {name=l70 lab=cmc}
-C {devices/lab_pin.sym} 80 1010 0 1 {name=l71 lab=ksp}
-C {devices/lab_pin.sym} 80 980 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 980 0 0 {name=Mkn l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 240 950 0 1 {name=l73 lab=kn}
-C {devices/lab_pin.sym} 200 980 0 0 {name=l74 lab=cmc}
-C {devices/lab_pin.sym} 240 1010 0 1 {name=l75 lab=ksn}
-C {devices/lab_pin.sym} 240 980 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/rppd.sym} 380 980 0 0 {name=Rkp w=0.5u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 380 950 0 1 {name=l77 lab=ksp}
-C {devices/lab_pin.sym} 380 1010 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/rppd.sym} 540 980 0 0 {name=Rkn w=0.5u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 540 950 0 1 {name=l79 lab=ksn}
-C {devices/lab_pin.sym} 540 1010 0 1 {name=l80 lab=vss}
-T {wire loads} 0 1220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 60 1320 0 0 {name=Cwire_inp model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 60 1290 0 1 {name=l81 lab=inp}
-C {devices/lab_pin.sym} 60 1350 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1320 0 0 {name=Cwire_inn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 150 1290 0 1 {name=l83 lab=inn}
-C {devices/lab_pin.sym} 150 1350 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 1320 0 0 {name=Cwire_outp model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1290 0 1 {name=l85 lab=outp}
-C {devices/lab_pin.sym} 240 1350 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 330 1320 0 0 {name=Cwire_outn model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 330 1290 0 1 {name=l87 lab=outn}
-C {devices/lab_pin.sym} 330 1350 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 1320 0 0 {name=Cwire_sp model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 420 1290 0 1 {name=l89 lab=sp}
-C {devices/lab_pin.sym} 420 1350 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 510 1320 0 0 {name=Cwire_sn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 510 1290 0 1 {name=l91 lab=sn}
-C {devices/lab_pin.sym} 510 1350 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1320 0 0 {name=Cwire_cmc model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1290 0 1 {name=l93 lab=cmc}
-C {devices/lab_pin.sym} 600 1350 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 690 1320 0 0 {name=Cwire_vbp model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 690 1290 0 1 {name=l95 lab=vbp}
-C {devices/lab_pin.sym} 690 1350 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1320 0 0 {name=Cwire_vbc model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 780 1290 0 1 {name=l97 lab=vbc}
-C {devices/lab_pin.sym} 780 1350 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 870 1320 0 0 {name=Cwire_vdd model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 870 1290 0 1 {name=l99 lab=vdd}
-C {devices/lab_pin.sym} 870 1350 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1320 0 0 {name=Cwire_s1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1290 0 1 {name=l101 lab=s1}
-C {devices/lab_pin.sym} 960 1350 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 1320 0 0 {name=Cwire_s2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1050 1290 0 1 {name=l103 lab=s2}
-C {devices/lab_pin.sym} 1050 1350 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 1320 0 0 {name=Cwire_mid model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1290 0 1 {name=l105 lab=mid}
-C {devices/lab_pin.sym} 1140 1350 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1230 1320 0 0 {name=Cwire_dp model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1230 1290 0 1 {name=l107 lab=dp}
-C {devices/lab_pin.sym} 1230 1350 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 1320 0 0 {name=Cwire_dn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1290 0 1 {name=l109 lab=dn}
-C {devices/lab_pin.sym} 1320 1350 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1410 1320 0 0 {name=Cwire_kdp model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1410 1290 0 1 {name=l111 lab=kdp}
-C {devices/lab_pin.sym} 1410 1350 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 60 1440 0 0 {name=Cwire_kdn model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 60 1410 0 1 {name=l113 lab=kdn}
-C {devices/lab_pin.sym} 60 1470 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1440 0 0 {name=Cwire_rdp model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 150 1410 0 1 {name=l115 lab=rdp}
-C {devices/lab_pin.sym} 150 1470 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 1440 0 0 {name=Cwire_rdn model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1410 0 1 {name=l117 lab=rdn}
-C {devices/lab_pin.sym} 240 1470 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 330 1440 0 0 {name=Cwire_kp model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 330 1410 0 1 {name=l119 lab=kp}
-C {devices/lab_pin.sym} 330 1470 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 1440 0 0 {name=Cwire_kn model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 420 1410 0 1 {name=l121 lab=kn}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 510 1440 0 0 {name=Cwire_ksp model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 510 1410 0 1 {name=l123 lab=ksp}
-C {devices/lab_pin.sym} 510 1470 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1440 0 0 {name=Cwire_ksn model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1410 0 1 {name=l125 lab=ksn}
-C {devices/lab_pin.sym} 600 1470 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1880 -160 0 1 {name=l34 sig_type=std_logic lab=cmc}
+C {sg13g2_pr/rppd.sym} 1840 -40 0 0 {name=Rkn w=0.5u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1840 -100 0 1 {name=l35 sig_type=std_logic lab=ksn}
+C {sg13g2_pr/cap_cpara.sym} 100 260 0 0 {name=Cwire_inp model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 100 230 0 0 {name=l36 sig_type=std_logic lab=inp}
+C {sg13g2_pr/cap_cpara.sym} 230 260 0 0 {name=Cwire_inn model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 230 230 0 0 {name=l37 sig_type=std_logic lab=inn}
+C {sg13g2_pr/cap_cpara.sym} 360 260 0 0 {name=Cwire_outp model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 360 230 0 0 {name=l38 sig_type=std_logic lab=outp}
+C {sg13g2_pr/cap_cpara.sym} 490 260 0 0 {name=Cwire_outn model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 490 230 0 0 {name=l39 sig_type=std_logic lab=outn}
+C {sg13g2_pr/cap_cpara.sym} 620 260 0 0 {name=Cwire_sp model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l40 sig_type=std_logic lab=sp}
+C {sg13g2_pr/cap_cpara.sym} 750 260 0 0 {name=Cwire_sn model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 750 230 0 0 {name=l41 sig_type=std_logic lab=sn}
+C {sg13g2_pr/cap_cpara.sym} 880 260 0 0 {name=Cwire_cmc model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 880 230 0 0 {name=l42 sig_type=std_logic lab=cmc}
+C {sg13g2_pr/cap_cpara.sym} 1010 260 0 0 {name=Cwire_vbp model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 1010 230 0 0 {name=l43 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cpara.sym} 1140 260 0 0 {name=Cwire_vbo model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 1140 230 0 0 {name=l44 sig_type=std_logic lab=vbo}
+C {sg13g2_pr/cap_cpara.sym} 1270 260 0 0 {name=Cwire_vbn model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 1270 230 0 0 {name=l45 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/cap_cpara.sym} 1400 260 0 0 {name=Cwire_vbc model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 230 0 0 {name=l46 sig_type=std_logic lab=vbc}
+C {sg13g2_pr/cap_cpara.sym} 1530 260 0 0 {name=Cwire_vdd model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 1530 230 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1660 260 0 0 {name=Cwire_s1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1660 230 0 0 {name=l48 sig_type=std_logic lab=s1}
+C {sg13g2_pr/cap_cpara.sym} 1790 260 0 0 {name=Cwire_s2 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1790 230 0 0 {name=l49 sig_type=std_logic lab=s2}
+C {sg13g2_pr/cap_cpara.sym} 1920 260 0 0 {name=Cwire_mid model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1920 230 0 0 {name=l50 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1950 290 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 460 0 0 {name=Cwire_dp model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 100 430 0 0 {name=l52 sig_type=std_logic lab=dp}
+C {sg13g2_pr/cap_cpara.sym} 230 460 0 0 {name=Cwire_dn model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 230 430 0 0 {name=l53 sig_type=std_logic lab=dn}
+C {sg13g2_pr/cap_cpara.sym} 360 460 0 0 {name=Cwire_gp model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 360 430 0 0 {name=l54 sig_type=std_logic lab=gp}
+C {sg13g2_pr/cap_cpara.sym} 490 460 0 0 {name=Cwire_gn model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 490 430 0 0 {name=l55 sig_type=std_logic lab=gn}
+C {sg13g2_pr/cap_cpara.sym} 620 460 0 0 {name=Cwire_kdp model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l56 sig_type=std_logic lab=kdp}
+C {sg13g2_pr/cap_cpara.sym} 750 460 0 0 {name=Cwire_kdn model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 750 430 0 0 {name=l57 sig_type=std_logic lab=kdn}
+C {sg13g2_pr/cap_cpara.sym} 880 460 0 0 {name=Cwire_rdp model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 880 430 0 0 {name=l58 sig_type=std_logic lab=rdp}
+C {sg13g2_pr/cap_cpara.sym} 1010 460 0 0 {name=Cwire_rdn model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1010 430 0 0 {name=l59 sig_type=std_logic lab=rdn}
+C {sg13g2_pr/cap_cpara.sym} 1140 460 0 0 {name=Cwire_kp model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1140 430 0 0 {name=l60 sig_type=std_logic lab=kp}
+C {sg13g2_pr/cap_cpara.sym} 1270 460 0 0 {name=Cwire_kn model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1270 430 0 0 {name=l61 sig_type=std_logic lab=kn}
+C {sg13g2_pr/cap_cpara.sym} 1400 460 0 0 {name=Cwire_qp model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 430 0 0 {name=l62 sig_type=std_logic lab=qp}
+C {sg13g2_pr/cap_cpara.sym} 1530 460 0 0 {name=Cwire_qn model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1530 430 0 0 {name=l63 sig_type=std_logic lab=qn}
+C {sg13g2_pr/cap_cpara.sym} 1660 460 0 0 {name=Cwire_ksp model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1660 430 0 0 {name=l64 sig_type=std_logic lab=ksp}
+C {sg13g2_pr/cap_cpara.sym} 1790 460 0 0 {name=Cwire_ksn model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1790 430 0 0 {name=l65 sig_type=std_logic lab=ksn}
+C {devices/lab_pin.sym} 1820 490 0 1 {name=l66 sig_type=std_logic lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 140 130 140 {}
-L 4 -130 -20 -130 140 {}
-L 4 130 -20 130 140 {}
+L 4 -130 180 130 180 {}
+L 4 -130 -20 -130 180 {}
+L 4 130 -20 130 180 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=inp dir=in}
 L 4 -150 0 -130 0 {}
 T {inp} -125 -4 0 0 0.2 0.2 {}
@@ -35,14 +35,20 @@ T {cmc} -125 36 0 0 0.2 0.2 {}
 B 5 -152.5 57.5 -147.5 62.5 {name=vbp dir=in}
 L 4 -150 60 -130 60 {}
 T {vbp} -125 56 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=vbc dir=in}
+B 5 -152.5 77.5 -147.5 82.5 {name=vbo dir=in}
 L 4 -150 80 -130 80 {}
-T {vbc} -125 76 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=vdd dir=inout}
+T {vbo} -125 76 0 0 0.2 0.2 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=vbn dir=in}
 L 4 -150 100 -130 100 {}
-T {vdd} -125 96 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=vss dir=inout}
+T {vbn} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=vbc dir=in}
 L 4 -150 120 -130 120 {}
-T {vss} -125 116 0 0 0.2 0.2 {}
-T {@symname} -60 145 0 0 0.3 0.3 {}
+T {vbc} -125 116 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=vdd dir=inout}
+L 4 -150 140 -130 140 {}
+T {vdd} -125 136 0 0 0.2 0.2 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=vss dir=inout}
+L 4 -150 160 -130 160 {}
+T {vss} -125 156 0 0 0.2 0.2 {}
+T {@symname} -60 185 0 0 0.3 0.3 {}
 T {@name} -130 -40 0 0 0.3 0.3 {}

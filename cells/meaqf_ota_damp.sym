@@ -29,9 +29,9 @@ T {cmc} -125 36 0 0 0.2 0.2 {}
 B 5 -152.5 57.5 -147.5 62.5 {name=vbp dir=in}
 L 4 -150 60 -130 60 {}
 T {vbp} -125 56 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=vbc dir=in}
+B 5 -152.5 77.5 -147.5 82.5 {name=vbo dir=in}
 L 4 -150 80 -130 80 {}
-T {vbc} -125 76 0 0 0.2 0.2 {}
+T {vbo} -125 76 0 0 0.2 0.2 {}
 B 5 -152.5 97.5 -147.5 102.5 {name=vdd dir=inout}
 L 4 -150 100 -130 100 {}
 T {vdd} -125 96 0 0 0.2 0.2 {}

@@ -1,15 +1,17 @@
 Budgets
 =======
 
-The plan's budgets set against what the blocks of this revision measure on the schematic at tt (1.2 V, 27 C), mid
-codes (f = 128, q = 16). A run named ``sim BENCH`` is ``signoff sim signoff/meaqf.toml BENCH --corner tt`` (recorded in
-runs/review_benches.txt by ``make review``), and ``signoff run`` is the sign-off recorded in runs/signoff.md.
+The plan's budgets set against what the blocks of this revision measure on the schematic. A run named ``sim BENCH
+CORNER`` is ``signoff sim signoff/meaqf.toml BENCH --corner CORNER`` on the netlists of commit c6e4e84 (bench decks
+with the PTAT bias of the filter), and ``signoff run`` is the sign-off recorded in runs/signoff.md. Figures are at tt
+(1.2 V, 27 C) and mid codes (f = 128, q = 16) unless a corner is named.
 
 Supply current
 --------------
 
-The total is measured by the supply bench. The split by block follows from the mirror ratios of the reference diode
-(1 uA at its W/L of 1) and was not measured block by block.
+The total is measured by the supply bench with the bench's 10 MOhm across ibias. The split follows from the finger
+counts off the 1 uA reference (4u PMOS fingers of 0.5 uA each, 4u/16u fingers of 1 uA off vbo) and was not measured
+block by block.
 
 .. list-table::
    :header-rows: 1
@@ -18,110 +20,180 @@ The total is measured by the supply bench. The split by block follows from the m
      - Count
      - Plan, each
      - This design, each
-   * - meaqf_ota (two tails of 5.5 uA, two output sources of 6.0 uA)
-     - 4
-     - 21.6 uA
-     - 23.0 uA
-   * - meaqf_ota_damp (tails 1.0 uA, output sources 0.2 uA)
+   * - meaqf_ota (tails 2 x 7.5 uA, output sources 2 x 7.2 uA)
+     - 3
+     - 30 uA
+     - 29.4 uA
+   * - meaqf_ota_damp (tails 2 x 1 uA, output sources 2 x about 0.4 uA)
      - 2
-     - 2.5 uA
-     - 2.4 uA
-   * - meaqf_cmfb (two tails of 0.5 uA)
-     - 2
-     - 2.0 uA
-     - 1.0 uA
-   * - meaqf_cmfb3 (tail 2.0 uA, fixed 0.65 uA)
+     - 2.4 to 3.3 uA
+     - 2.8 uA
+   * - meaqf_cmfb (tails 2 x 0.5 uA), meaqf_cmfb3 (tail 1 uA)
+     - 3
+     - 4.7 uA in all
+     - 3.0 uA in all
+   * - meaqf_bias (reference, vbo, vbc, vbn) and meaqf_vcm
      - 1
-     - 2.0 uA
-     - 2.65 uA
-   * - meaqf_bias with ibias, and meaqf_vcm
-     - 1
-     - 3.5 uA
-     - 4.5 uA
-   * - Total, measured with the 10 MOhm ibias shunt
+     - 5.0 uA
+     - 6.5 uA
+   * - Total, with the ibias shunt
      -
-     - 107 uA
-     - 113.3 uA (signoff run)
+     - 112 uA
+     - 103 uA from the nominal currents, 112.7 uA measured (sim supply tt); signoff run for every process
 
 Noise factor
 ------------
 
-F of meaqf_ota, its output noise current at 455 kHz over 4 kT Gm (sim ota_noise). The plan allows 6.
+F of meaqf_ota is its output noise current at 455 kHz over 4 kT Gm (sim ota_noise tt). The plan allowed 6.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
      - Share of F
-   * - input pair
-     - 0.44
+   * - tails (weak inversion, for the CM window)
+     - 3.69
+   * - NMOS mirror with its 4.5 kOhm Rs (gm Rs about 0.9)
+     - 3.81
+   * - output sources (self-cascode at vbo, 4u/16u fingers)
+     - 1.92
    * - degeneration rppd
-     - 0.73
-   * - tails
-     - 1.35
-   * - NMOS mirror with its Rs
-     - 2.87
-   * - output cascodes
-     - 0.00
-   * - output sources
-     - 2.85
+     - 0.79
+   * - level-shift sinks and rppd
+     - 0.54
+   * - input pair
+     - 0.36
    * - CM sinks
-     - 0.32
+     - 0.34
    * - Total
-     - 8.56
+     - 11.4
 
-The mirror and the output sources each take a third. Both shrink with a larger Vov (longer sources) and a larger
-gm Rs, which costs headroom in the CM window below. The output noise row still holds at tt (0.656 mVrms, signoff run)
-because C is about 13.4 pF (Gm/(pi f0) at mid codes) and the untrimmed Q is 37.
+F is near twice the plan's. The tails stay in weak inversion because the CM window at ss_hot has no room for a larger
+Vdsat, and the mirror runs at gm Rs of 0.9 in place of 1.5 because a larger Rs drop would close the window at its
+lower edge. The noise row holds all the same: the untrimmed Q at mid codes is lower than the plan's (20.8 at
+ss_cold, 26.4 at tt, 42.6 at ff_hot), and the output noise is 0.53 to 0.80 mVrms over the five corners, 0.80 at tt
+(signoff run).
 
-Other budgets
--------------
+CM window at the crest of 300 mVpp
+----------------------------------
+
+The headroom bench holds meaqf_ota at 75 mV above and below the vcm of meaqf_vcm, with the output crest in phase and in
+opposite phase with the input crest, and prints the smallest Vds - Vdsat of each device group. The window's upper edge
+is set by the tails and the input pair, its lower edge by the output cascodes above the mirror drains, which vbc holds
+near 0.2 V at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item, mV
+     - ss_hot
+     - ss_cold
+     - tt
+     - ff_hot
+   * - vcm from meaqf_vcm
+     - 469
+     - 424
+     - 509
+     - 605
+   * - tail
+     - 17
+     - 54
+     - 138
+     - 219
+   * - input pair
+     - 37
+     - 94
+     - 149
+     - 191
+   * - diode-side cascode
+     - 135
+     - 180
+     - 122
+     - 54
+   * - diode-side mirror
+     - 32
+     - 22
+     - 10
+     - -6
+   * - output mirror
+     - 21
+     - 13
+     - 4
+     - -9
+   * - output cascode
+     - -2
+     - 31
+     - 98
+     - 164
+   * - output source (PMOS cascode)
+     - 119
+     - 248
+     - 243
+     - 210
+
+(sim headroom at each corner.) At ss_hot the window is spent: the tail keeps 17 mV and the output cascode is 2 mV
+short at the crest. At the ff corners the mirror devices sit 6 to 9 mV inside triode at the crest, which leaves the
+1:1 ratio alone because the diode side and the output side see the same drain voltage through their cascodes.
+
+V1 to V3 settle within 7 mV of vcm at the five corners (operating point of the filter at mid codes), so the CM
+loops take a few millivolts of the window. A CM step of 0.1 uA a side into V3 moves it by 3.7 mV and settles in
+47 ns (sim cm_step tt).
+
+Q terms
+-------
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Plan
-     - This design at tt
+     - This design
      - Run
    * - Gm of meaqf_ota
-     - 18.6 uS
-     - 18.9 uS
+     - about 15.8 uS
+     - 17.7 uS at tt, 16.3 at ss_hot, 19.2 at ff_hot
      - sim ota_cc_phase
-   * - Output conductance per side
+   * - OTA phase at 455 kHz with the fixed Cc only (q = 0)
+     - 
+     - +0.97 degrees at tt, +1.31 at ss_hot, +0.56 at ff_hot
+     - sim ota_cc_phase
+   * - Cc lead per q step
+     - 0.0006 of 1/Q
+     - 0.082 degrees at tt (0.97 to 3.50 degrees from q = 0 to 31), about 0.0012 of 1/Q
+     - sim ota_cc_phase
+   * - Cc array
+     - fixed part and 5 or 6 bits
+     - 3.08 pF fixed, 5.53 pF at q = 16, 7.83 pF at q = 31
+     - sim ccarray_c
+   * - Output conductance per side, outputs in opposite phase
      - at most 0.1 uS
-     - 0.24 uS, which adds 0.013 to 1/Q against 0.005
+     - 0.120 uS
      - sim ota_port
-   * - Cp on V3 per side
+   * - V3 parasitic Cp per side
      - at most 0.40 pF
-     - about 0.26 pF: two OTA inputs of 38 fF, two OTA outputs of 64 fF, the two damping OTAs, the sense of
-       meaqf_cmfb3 and 15 fF of route
-     - sim ota_port, summed by hand
-   * - Cc lead per step of q
-     - 0.0006 in 1/Q
-     - 0.0008 (0.046 degrees a step, 0.20 to 1.61 degrees from q = 0 to 31)
-     - sim ota_cc_phase
-   * - f0 bank range and step
-     - +75% and -30% of the mid f0, steps of at most 0.59%
-     - +70.6% and -29.1%, largest step 0.52%
-     - sim capbank_range
-   * - Bank off-state loss at ff_hot
-     - at most 0.02 uS per side
-     - 0.00023 uS
-     - ``signoff sim ... capbank_off --corner ff_hot``
-   * - CM window at the crest, ss_cold
-     - 130 mV
-     - 54 mV (27 mV of margin on the tails and on the output cascodes)
-     - ``signoff sim ... headroom --corner ss_cold``
-   * - CM window at the crest, tt
-     -
-     - 225 mV
-     - sim headroom
-   * - C per side at the mid code
-     - 13.0 pF
-     - 13.4 pF from Gm/(pi f0) with f0 of 450 kHz at mid codes: 12.3 pF of bank and 1.1 pF of node parasitics
-     - sim capbank_range, sim noise
+     - about 0.16 to 0.19 pF: the Gm2 input (35 fF) and the Gm4 output (87 fF) measured, the two damping cells, the
+       R5 pair and 15 fF of route estimated
+     - sim ota_port tt, summed by hand
+   * - q code chosen by the trim at 1.2 V, 27 C
+     - three steps to spare at each end
+     - 10 at tt, 5 at ss, 17 at ff
+     - trim bench at each corner, signoff run
+   * - 1/Q drift at the trimmed codes, 0 C to 70 C, 1.08 V to 1.32 V
+     - +/-0.0045 less half a step
+     - Q from 31.1 to 38.9 over tt, ss and ff, 1/Q from 0.0257 to 0.0322 around the 0.0289 aimed at
+     - make qtemp (runs/q_temperature.md)
 
-The output cascodes, absent from the plan, cost the window at ss_cold, and the output conductance is more than twice
-its budget. Together with the OTA's excess phase, which grows at ff_hot as the diode-side cascode leaves saturation,
-they spread the untrimmed 1/Q beyond the reach of the q code at the ff corners.
+The OTA's own lag is about 0.75 degrees at 455 kHz, so the fixed Cc, about 3.1 pF floating between sp and sn, carries
+a lead of about 3 degrees that also covers the V3 pole. That lead follows rppd times cap_cmim and so moves by about a
+fifth with the passive corner, which sets the untrimmed spread of 1/Q. The step of 149 fF covers that spread with
+the trim's codes between 5 and 17.
+
+Level and current
+-----------------
+
+The first cut's compression at 300 mVpp lowered f0 by 2.3% and the gain by 4.4 dB at tt. The R5 pair freed Gm5's
+23 uA. With tails at 7.5 uA and Gm near 17.7 uS, Gm/Io is 2.4 per volt against 3.4, the compression falls by about
+(3.4/2.4)^2, and the shift of f0 at 300 mVpp is about -1.1% at tt. At ff_cold, where the PTAT current is 9% low and
+bcs rppd raises Gm, the shift is -1.39% and the gain at the trimmed f0 falls 2.2 dB below its small-signal value.
+runs/level_attempts.md records the four attempts on this row and why it stays open: more current would exceed the
+supply row, and a larger Gm6 breaks the gain row at ss_hot.

@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut on transistors, with its cause and the fix.
+Each entry is a design failure met while building MEAQF on transistors, with its cause and the fix. The first
+part covers the first cut, the second the revision that replaced Gm5 by the R5 pair and closed the corners.
 Figures are from the schematic at tt (1.2 V, 27 C) unless a corner is named. Where a bench is named, the figure is
 from that bench (runs/signoff.md, runs/review_benches.txt). The others come from ngspice runs made while the
 failure was chased, on the netlists of that moment; those decks were not kept.
@@ -120,4 +121,86 @@ Positive CM feedback through Gm5's tails
 Gm5's input is its own output, so a rise of V3's CM lifts its sources and its tails lose gds times the rise. With
 22u/4u tails this fed back more than V3's other conductances at ss_cold. The tails are 44u/8u, the same W/L at half
 the gds. At ss_hot the open V3 loop still has a right-half-plane pole (cmfb, runs/signoff.md), which is listed.
+
+Revision: V3's grounded conductance as a resistor pair
+-------------------------------------------------------
+The published biquad ("Operational transconductance amplifier for high-Q continuous-time filters", Section III)
+makes V3's grounded conductance with an OTA whose output is tied to its input, and the first cut did the same with
+Gm5. At 1.08 V a rise of V3's CM lifted Gm5's sources, its tails lost gds times the rise and fed it back, so the
+open V3 loop had a right-half-plane pole at ss_hot, and the loop's low gain left V3 56 mV below vcm at ff_hot
+(runs/signoff.md of commit 1e83d10). Gm5 also cost 23 uA and added its noise (F of 8.6 against 1 for a resistor). V3
+now carries a pair of equal rppd resistors between v3p and v3n, 32 kOhm each, whose differential conductance is G5.
+It carries no CM current, its lag w0 Cp/(2 G5) follows rppd as the Cc lead does, and its centre tap holds V3's CM
+alone, which meaqf_cmfb3 senses with a capacitor of its own on the tap. Gm4's lag, which Gm5's used to offset, is
+now covered by the fixed part of Cc. Gm5's current went to the tails of Gm1, Gm2 and Gm4 for the level.
+
+Revision: the diode-side stack at ff_hot
+----------------------------------------
+With the mirror gates on the diode-side drain, the diode-side cascode and the mirror device share the mirror's Vgs.
+In weak inversion at ff_hot a 40u/1u device at 7 uA has Vgs 0.126 V against a Vdsat of 0.129 V, so no choice of vbc
+and no mirror size left both devices saturated: a sweep of vbc for mirror sizes from 40u/1u to 1u/4u gave at best
++28 mV with a strongly inverted mirror, whose larger Vdsat then narrows the CM window. The mirror gates now sit one
+rppd below the diode-side drain, and an NMOS sink pulls a PTAT current through it. A first version with a resistive
+divider from the drain to vss gave a shift that grew with Vgs, so at ss the drain rose far enough to push the input
+pair out of saturation at the crest. A PTAT shift grows with temperature as Vdsat does.
+
+Revision: mirrors of unequal finger width
+-----------------------------------------
+The level-shift sinks (24u/4u, one finger) on a vbn diode of 8u/4u at 0.3 uA carried 2.26 uA in the filter, 7.5 times
+the diode and not 3. In deep weak inversion a narrow finger has a higher threshold, and a few millivolts multiply
+the current. Every ratio that sets a current in the filter is now made of fingers of one width: 4u PMOS fingers off
+the 8u/2u reference (tails 14 fingers, cmfb tails one), 1u NMOS fingers for the CM sinks against the cmfb diodes,
+and 1u fingers for the damping cell's 5:1 mirror.
+
+Revision: output conductance in a bench with a behavioural CM servo
+-------------------------------------------------------------------
+A scratch bench held the OTA's cmc by a behavioural source that servoed the output current, and the output
+conductance read 0.3 to 0.9 uS. In the AC analysis the servo acted too, so it took part in the figure. With cmc held
+by a 1 F capacitor behind 1 GOhm the figure fell, and driving one output alone still coupled to the other through
+the shared vbc and vbo lines. The ota_port bench now drives the two outputs in opposite phase, as the filter does,
+and takes cmc from a meaqf_cmfb at its balance.
+
+Revision: CM loops with the asymmetric sense pair
+-------------------------------------------------
+With the new OTA, the first cut's meaqf_cmfb (a 22:3 pair into the cmc diode) left V1 and V2 86 mV below vcm at tt
+and 159 mV below at ss_hot, because the diode takes an eighth of the tails at balance and the loop has only a few
+microsiemens of CM transconductance. The pairs are now 1:1, and a copy of the sense current is taken from cmc, so the
+diode carries little current at balance while the sense counts twice. V1 to V3 settle within 7 mV of vcm at the five
+corners (operating points of the filter at mid codes).
+
+Revision: vcm edge replica without current
+------------------------------------------
+In meaqf_vcm the lower-edge follower at vbc and the rppd into its source shared one sink. With that sink sized as
+the reference, the follower carried almost nothing, its source sat near vbc, and vcm came out at 0.60 V at tt. The
+sink is twice the reference, so the follower carries its 0.5 uA.
+
+Revision: the Cc lead spreads with the passives
+-----------------------------------------------
+With 4.5 pF of fixed Cc compensating about 1 degree of lag in each of Gm1, Gm2 and Gm4 and the V3 pole, the phase lead at
+455 kHz was 3.8 degrees at tt, 4.7 at ss and 2.9 at ff, since it follows rppd times cap_cmim, which move together
+at each passive corner. The mid-code Q then spread from 24 at ss to 88 at ff_hot. The OTA's lag was cut from 1.1 to
+0.75 degrees (a 40u input pair, a smaller level-shift rppd, 4.5 kOhm under the mirror), which lets the fixed part fall
+to 3.1 pF, and the array steps 149 fF so that the untrimmed spread stays inside the q range with room at each end.
+
+Revision: trim at the end of the q code
+---------------------------------------
+With the damping cells' degeneration lowered from 2 x 178 to 2 x 152 kOhm and 4.3 pF of fixed Cc, the trim at ss
+stopped at q = 0 with 1/Q at 0.0334 against the 0.0289 aimed at (qsweep ss in review/meaqf_review.toml), since the
+larger Gm3 added damping that the fixed lead then overshot. The fixed part went down to five pairs of units
+(3.08 pF), and the trim picks q = 5 at ss, 10 at tt and 17 at ff.
+
+Revision: V3 off vcm after a start from zero
+--------------------------------------------
+A powerup run left V3 33 mV above vcm at the end of the start from zero at tt, and the DC operating point agreed, so
+the state was real and not a second solution. The level-shift sinks, whose narrow-finger error is described above,
+took 2.26 uA from each diode side, Gm4's mirror carried 5.2 uA against 8.4 uA of output source, and meaqf_cmfb3 ran
+out of range. Equal finger widths and re-centred CM sinks bring V3 within 7 mV of vcm at every corner, and the
+powerup bench now prints the gap between the DC point and the end of its start (row op_dc).
+
+Revision: the V3 loop margin
+----------------------------
+With the subtracting sense mirror the V3 loop crossed over near 2.5 MHz, where the pole of the cmc node of
+meaqf_cmfb3 (23 sink gates on one diode) lies, and its margin was 45 degrees at ff_hot and 49 at tt (bench cmfb). A
+5 kOhm rppd in series with the tap capacitor puts a zero near 3 MHz. The margin is now above 76 degrees for the V3
+loop at tt, ss_hot, ff_hot and ff_cold (bench cmfb).
 

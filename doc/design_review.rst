@@ -5,7 +5,8 @@ The plan of MEAQF was reviewed before design work by readers who had no part in 
 the specification alone. This table keeps each finding with its failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and the result. Figures are from the schematic. A run named ``sim`` is
 ``signoff sim signoff/meaqf.toml BENCH --corner CORNER`` on the netlists of this revision, ``review`` is
-``make review`` (recorded in runs/), and ``signoff run`` is the whole sign-off recorded in runs/signoff.md.
+``make review`` (recorded in runs/), and ``signoff run`` is the whole sign-off recorded in runs/signoff.md. The
+results of the first table were taken again on the revised circuit.
 
 .. list-table::
    :header-rows: 1
@@ -23,43 +24,45 @@ none, the test or run that covers it, and the result. Figures are from the schem
      - serious
      - Cc floats between sp and sn, across the Rs of the output-side mirror devices of Gm2.
      - bench ota_cc_phase (meaqf_ota with meaqf_ccarray)
-     - Phase at 455 kHz rises with q: 0.20, 0.93 and 1.61 degrees at q = 0, 16, 31 at tt (sim).
+     - Phase at 455 kHz rises with q: 0.97, 2.30 and 3.50 degrees at q = 0, 16, 31 at tt (review,
+       runs/review_benches.txt).
    * - Q from the AC magnitude cannot see its sign
      - With Cc on the diode side, 1/Q is negative, |Q| reads 47 and a magnitude search ends at Q = 35.
      - serious
      - Signed Q from the phase slope at the peak; a negative Q is too little damping to the search; the function
        figure counts all that is left at the output.
      - fault cc_on_diode_side on row function_tt; tests of meaqf.trim and meaqf.bench
-     - Caught: function_tt reads -31.7 dB with the fault against 24.1 dB without it (signoff run).
+     - Caught: function_tt reads -30.5 dB with the fault (sim function tt on a patched copy) against 23.7 dB
+       without it (signoff run).
    * - Noise does not close at ff_hot
      - At 10 pF, F of 6.5 and an untrimmed Q of 42, 8 kT F Q/C is 1.08 mVrms at ff_hot.
      - serious
      - C of 13 pF per side, F at most 6, untrimmed Q at most 45.
      - benches ota_noise and noise
-     - Open. F is 8.56 at tt (sim ota_noise), above the budget of 6. The filter is unstable at mid codes at
-       ff_hot (signed Q -20), so the noise row has no figure there; 0.656 to 0.695 mVrms at the other corners
-       (signoff run).
+     - Met. F is 11.4 at tt (review), above the budget of 6 and listed, but the untrimmed Q at mid codes is at
+       most 42.6 (ff_hot) and the noise 0.53 to 0.80 mVrms over the five corners (signoff run).
    * - One CMFB cell cannot close V3's loop
      - V3 has under 1 pF of CM load, so the shared cell crosses over some 70 times higher, near 1 degree of margin.
      - serious
      - meaqf_cmfb3 for V3 with a resistive sense, small fast devices and half the loop gain of a 1:1 diode.
      - bench cmfb (all three loops), bench cm_step (0.1 uA a side into V3)
-     - Worst margin 73.2 degrees at tt and at least 72.5 at ss_cold, ff_hot and ff_cold (signoff run). A CM step
-       settles in 56 ns and moves V3 by 17 mV at tt, 86 ns and 21 mV at ss_cold (sim cm_step). Open at ss_hot: the
-       open V3 loop has a right-half-plane pole there.
+     - The V3 cell was rebuilt for the R5 pair (see the review of the revision). Worst margin 64.6 degrees at
+       ff_hot, V3 loop 74.5 to 84.4 degrees (signoff run). A CM step of 0.1 uA a side moves V3 by 3.7 mV and
+       settles in 47 ns at tt, 4.1 mV and 54 ns at ss_cold (review).
    * - Off f0-bank switches leak
      - An off switch near Vds = 0 at ff_hot adds 0.007 to 0.022 to 1/Q.
      - serious
      - Two series NMOS per bit with the middle node pulled to vdd when off.
      - bench capbank_off
-     - 0.00023 uS per side at ff_hot against 0.02 uS (sim capbank_off).
+     - 0.00023 uS per side at ff_hot against 0.02 uS (review), and at most 0.00023 uS at the crossings
+       (runs/crossings.md).
    * - vcm sat 65 mV under the window's upper edge
      - The PMOS output sources near the edge of saturation at ff_hot add about 0.1 to 1/Q.
      - serious
      - meaqf_vcm builds both edges from replicas and sets vcm at their mean.
      - bench headroom (meaqf_ota at the crest of 300 mVpp)
-     - Tail and output cascode keep 27 mV each at ss_cold, 19 and 13 mV at ss_hot, 209 and 191 mV at ff_hot;
-       the output sources keep at least 364 mV (sim headroom).
+     - vcm follows the window: 0.469 V at ss_hot, 0.424 V at ss_cold, 0.605 V at ff_hot. The output sources keep
+       at least 119 mV at the crest; the window itself is spent at ss_hot (review, doc/budget.rst).
    * - Codes set by alter are lost at a reset
      - Trimmed codes fall back to the mid code, and each reset draws a new mismatch sample.
      - serious
@@ -72,23 +75,22 @@ none, the test or run that covers it, and the result. Figures are from the schem
      - The last time that any CM is more than 20 mV from vcm; no figure if it never settles; starts from the ramp
        and from V1 to V3 at vdd and at vss.
      - bench powerup; review run reversed_cmfb (meaqf_cmfb with its gates exchanged)
-     - Settles in 11.7 to 13.2 us at four corners; at ff_hot V3 ends 56 mV from vcm and the row has no figure
-       (signoff run). The reversed copy prints no figure: its transient runs past the 20,000-step limit
-       (review).
+     - Settles in 22.0 to 31.6 us at the five corners (signoff run). The reversed copy prints no figure: V1
+       ends 0.44 V from vcm (review, runs/reversed_cmfb_tt.txt).
    * - The Q budget does not close and the search leaves a full step
      - Drifts of 0.0043 against 0.0042 allowed, and a plain binary search leaves a full step.
      - serious
      - Targets at the centres (1/Q = 0.02886, 455.8 kHz), a search that compares the neighbouring code, a fixed
        part of Cc.
      - review run sweep (both codes around the trim's choice at tt)
-     - Agree: in a sweep of f = 121 to 127 and q = 16 to 22 at tt the nearest pair is f = 124, q = 19, the
+     - Agree: in a sweep of f = 137 to 143 and q = 7 to 13 at tt the nearest pair is f = 140, q = 10, the
        trim's own choice (review, runs/code_sweep_tt.txt).
    * - HD3 formula three times too high
      - x^2/4 in place of x^2/12.
      - minor
      - Corrected in the plan.
      - bench thd
-     - 0.178% at tt, 0.13% at ss_cold and ss_hot; no figure at the ff corners (signoff run).
+     - 0.118% at tt, at most 0.179% (ff_cold) over the five corners (signoff run).
    * - One bench for both THD rows
      - A failed 480 mVpp run would fail the binding row.
      - minor
@@ -100,22 +102,163 @@ none, the test or run that covers it, and the result. Figures are from the schem
      - minor
      - Counted in the supply budget.
      - bench supply
-     - 113.3 uA at tt, at most 113.9 uA at 1.2 V and 27 C for every process (signoff run).
+     - 112.7 uA at tt, at most 114.7 uA at 1.2 V and 27 C for every process (signoff run).
    * - A latched state with V1 to V3 at vdd
      - With the input pairs of Gm1 to Gm5 off, only a fraction of the output sources sits on cmc, so the nodes stay
        at vdd with cmc fully off.
      - serious
-     - CM sinks under the output cascodes, twelve times the meaqf_cmfb diode; a comparator branch of meaqf_cmfb3
-       pulls V3 down when its CM is far above vcm.
+     - CM sinks under the output cascodes that can sink more than a whole output source (nine times the
+       meaqf_cmfb diode in this revision, finding 20).
      - bench powerup (starts at vdd and at vss)
-     - Fixed: from V1 to V3 at vdd the CM settles in 3.1 to 7.4 us at tt, ss_cold, ss_hot and ff_cold (signoff
-       run); at ff_hot the start has no figure for the V3 offset above.
+     - Fixed: from V1 to V3 at vdd the CM settles in 8.4 to 11.7 us at the five corners (signoff run). See also
+       finding 20 below.
    * - f0 and gain move at 300 mVpp
      - Compression of Gm1 and Gm2 lowers f0 by about half the bandwidth, which AC rows and a THD tone sized from
        the AC gain miss.
      - serious
      - The THD bench raises its drive at the trimmed f0 until the output is 300 mVpp, and prints the shift of f0
-       and the gain at that level. No circuit fix yet: more tail current is not in the supply budget.
-     - bench thd; goals on thd.gain_level_db and thd.f0_shift_pct, which signoff cannot judge (pending, tool)
-     - Open and listed: at 300 mVpp f0 falls 2.3% and the gain at f0 is -4.4 dB at tt, -1.9% and -5.7 dB at
-       ss_cold (signoff run).
+       and the gain at that level. The revision lowered Gm/Io from 3.4 to 2.4 per volt (finding 13).
+     - bench thd; the project's rows level_gain and level_f0
+     - At 300 mVpp f0 falls 1.02% and the gain at f0 is -0.99 dB at tt; the worst corner is ff_cold with -1.39%
+       and -2.21 dB, where the gain row stays listed (signoff run, runs/level_attempts.md).
+
+Review of the revision
+----------------------
+
+The first cut was measured at the five corners and the plan was revised (the R5 pair on V3, the current of Gm5 moved
+to Gm1, Gm2 and Gm4, a replica vbc and a level-shifted mirror). The findings below are those of the plan's second
+review, numbered as there, and of one more review of the circuit as built: a reader who had no part in it was given
+the specification, the plan and a description of the cells, worked by hand and reported faults R1 to R3 with their
+failing cases. Figures are from the schematic of commit c6e4e84. ``sim BENCH CORNER`` runs one bench at one corner
+with that corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 6 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 13. The level fix did not fit the supply
+     - m = 0.3 in Gm1 and Gm2 by current alone needs 138 to 148 uA.
+     - serious
+     - The R5 pair frees Gm5's 23 uA; tails at 7.5 uA, Gm near 17.7 uS, Gm/Io 2.4 per volt against 3.4.
+     - supply and noise rows; rows level_gain and level_f0
+     - 112.7 uA at tt (sim supply tt). The shift of f0 at 300 mVpp is -1.1% at tt. The level row is met but at
+       ff_cold, -2.21 dB (runs/level_attempts.md), and stays listed.
+   * - 14. No vbc can saturate the diode-side stack at ff_hot
+     - At ff_hot the mirror Vgs (0.126 V for 40u/1u at 7 uA) is below the Vdsat of the mirror alone.
+     - serious
+     - The mirror gates sit one rppd below the diode-side drain, which a PTAT 1 uA sink pulls through; vbc from a
+       replica of one cascode finger over a PTAT drop.
+     - bench headroom (diode-side cascode and mirror at the crest, every corner); crossing ff_low_hot
+     - The diode-side cascode keeps 54 mV at ff_hot and 51 mV at ff, 1.08 V, 70 C (sim headroom ff_hot,
+       runs/crossings.md). The mirror devices sit up to 16 mV inside triode at the crest at the ff and bcs
+       crossings, which leaves the 1:1 ratio alone because both sides see one drain voltage.
+   * - 15. The CM window at ss_hot is already spent
+     - The first cut's tail kept 19 mV and its output cascode 13 mV at the crest; saturating the mirror spent more.
+     - serious
+     - Weak-inversion tails and cascodes, a 4.5 kOhm Rs (34 mV), vbc from a replica with a PTAT margin, CM loops
+       within 7 mV, vcm from replicas of both edges; budgeted item by item in doc/budget.rst.
+     - bench headroom at ss_hot and ss_cold
+     - Still spent at ss_hot: the tail keeps 17 mV and the output cascode is 2 mV short at the crest; 54 and
+       31 mV at ss_cold (sim headroom).
+   * - 16. Lower output conductance on V3 deepens its CM right-half-plane pole
+     - With Gm5 as an OTA its tails' gds fed V3's CM back.
+     - serious
+     - The R5 pair carries no CM current.
+     - bench cmfb, V3 loop, every corner and crossing
+     - No right-half-plane pole: the V3 loop has 74 to 84 degrees at the five corners and 72 to 85 at the crossings
+       (sim cmfb, runs/crossings.md).
+   * - 17. The gain after trim is Q Gm6/G5, not Q/Q0
+     - G5/Gm6 of 36.5 to 37.7 put the gain at -2.0 dB for Q = 30.
+     - serious
+     - Gm6 sized against G5 so that the gain sits inside its window at both ends of the drift of Q.
+     - trim bench gain at every corner
+     - G5/Gm6 is about 32 (the gain is Q/32): +0.05 dB at ff_cold (Q 32.0) to +1.61 dB at ss_hot (Q 38.7)
+       (sim trim, runs/level_attempts.md); every corner in the signoff run.
+   * - 18. The level row binds at ff_cold
+     - PTAT current and bcs rppd compress 1.6 times as much as tt.
+     - serious
+     - Tails raised to 7.5 uA within the supply row; Gm6 cannot rise without breaking the gain row at ss_hot.
+     - row level_gain at every corner; runs/level_attempts.md
+     - Open: -2.21 dB at ff_cold after four recorded attempts; listed in signoff/pending.
+   * - 19. Gm4's lag is no longer cancelled
+     - Untrimmed Q 50 to 63 at tt and a q search near the top of its range.
+     - serious
+     - A fixed Cc of 3.08 pF and a 149 fF step, so that the untrimmed 1/Q at mid codes lies inside the q range with
+       room at each end; five bits suffice.
+     - trim bench q code at every corner; review run of the Q sweep
+     - q codes 10 at tt, 5 at ss, 17 at ff (runs/q_temperature.md), and 4 to 18 over the crossings
+       (runs/crossings.md).
+   * - 20. The OTA's cell description brought back the latch at vdd
+     - A fraction of the output sources on cmc cannot pull a node pair off vdd.
+     - serious
+     - NMOS CM sinks under the output cascodes, nine 1u fingers against the one-finger cmfb diode: up to 9 uA a
+       side against 7.2 uA of output source. meaqf_cmfb3's comparator pull-down was dropped, since V3's sinks reach
+       9 uA a side as well.
+     - bench powerup (ramp, and V1 to V3 from vdd and from vss) at every corner
+     - Settles in 21.5 us from the ramp and 10.2 us from vdd at tt (sim powerup tt); every corner in the signoff run.
+   * - 21. V3's CM accuracy needs a strong loop
+     - 3 mV against 0.56 uA of CM spread needs near 90 uS.
+     - minor
+     - meaqf_cmfb3 subtracts a copy of its sense current from cmc, so the sense counts twice and the cmc diode
+       carries little at balance: about 100 uS a side.
+     - operating point of the filter at the five corners; bench cm_step
+     - V1 to V3 within 7 mV of vcm at the five corners; 0.1 uA a side moves V3 by 3.7 mV (sim cm_step tt).
+   * - 22. Minor figures of the plan
+     - Gm/35, damping currents, Cu scaling, the ss_hot spare Vsd.
+     - minor
+     - Taken in the plan.
+     - supply bench, bench capbank_range
+     - The f0 bank keeps its unit: f0 at mid codes is 455 kHz at tt, and the bank spans +70.6% and -29.1%
+       with 0.52% steps (sim capbank_range tt).
+   * - Block benches at a fixed CM
+     - ota_cc_phase held the OTA at 0.51 V while vcm runs from 0.42 V to 0.60 V.
+     - minor
+     - Every block bench takes its CM from meaqf_vcm, cmc from a meaqf_cmfb and the PTAT bias of the filter.
+     - benches ota_cc_phase, ota_noise, ota_port, headroom
+     - In place.
+   * - Operating point by gmin stepping
+     - At ff_hot the first cut's operating point needed gmin stepping past a 10 GV warning.
+     - minor
+     - The powerup bench compares the DC operating point with the end of its start from zero, node by node, and
+       prints the largest difference; a row of the project holds it under 5 mV.
+     - row op_dc at every corner
+     - 0.0001 mV at tt (sim powerup tt); every corner in the signoff run.
+   * - R1. The V3 loop's phase margin
+     - The cmc pole of meaqf_cmfb3 (23 sink gates on a 0.17 uA diode) sits on the crossover near 3 MHz:
+       estimated 35 to 45 degrees at ff.
+     - serious
+     - A 5 kOhm rppd in series with the tap capacitor, a zero near 3 MHz.
+     - bench cmfb at every corner
+     - Confirmed before the fix: 44.8 degrees at ff_hot, 48.8 at tt (sim cmfb). After it the V3 loop has 74 to
+       84 degrees and the worst loop 64.6 (V1 at ff_hot).
+   * - R2. vbc too high
+     - The PTAT drop under the vbc replica grows at wcs and hot, so the mirror drains at ss_hot take more than their
+       Vdsat and the output cascode's room at the crest.
+     - minor
+     - The drop was lowered from 225 to 210 kOhm; further would push the mirrors at ff into triode at the crest.
+     - bench headroom at ss_hot and ff_hot
+     - Output cascode -2 mV at ss_hot against -22 mV before; the mirrors at ff_hot 9 mV inside triode at the crest.
+   * - R3. Mid-code Q at ff above the plan's 45
+     - Noise is taken at mid codes, where Q is 45 to 48 at ff; estimated 0.88 to 0.91 mVrms.
+     - minor
+     - None: the noise row is met with room.
+     - noise row at ff_hot
+     - 0.51 mVrms at ff_hot with a mid-code Q of 47 (sim noise ff_hot, on the 7.0 uA cut of the revised circuit,
+       whose commit is not in the history); every corner in the
+       signoff run.
+   * - Q drifts after trim
+     - The first cut, trimmed at tt, read Q = 1116 at 70 C and 1.08 V and was unstable at 70 C and 1.32 V.
+     - serious
+     - Removed at its causes: the diode-side stack kept in saturation at every corner (14), the OTA lag cut to
+       0.75 degrees and compensated by the Cc lead, which follows rppd as the V3 pole does; the PTAT bias holds
+       the pairs' gm.
+     - row q_drift (tt at 0 C and 70 C, 1.08 V and 1.32 V); make qtemp
+     - Q from 31.1 to 38.9 and f0 from 448.9 to 460.9 kHz at the trimmed codes over 0 C to 70 C and 1.08 V to
+       1.32 V for tt, ss and ff
+       (runs/q_temperature.md, doc/q_temperature.png).

@@ -9,7 +9,8 @@ from meaqf.trim import FIXTURE, ROOT, BenchError, cell_netlists, corner_from_env
 SWEEP = (20, 1e3, 1e9)
 # each loop is broken where its CMFB drives cmc: the CMFB's output becomes y, the OTAs' side keeps the net (x)
 LOOPS = {'v1': ('meaqf_biquad', 'xcmfb1'), 'v3': ('meaqf_biquad', 'xcmfb3'), 'v2': ('meaqf_int2', None)}
-CMC = 4
+# position of the cmc pin on each CMFB instance line
+CMC = {'meaqf_cmfb': 4, 'meaqf_cmfb3': 3}
 
 
 def break_loop(text, subckt, instance, tag):
@@ -22,8 +23,9 @@ def break_loop(text, subckt, instance, tag):
         elif inside and tokens and tokens[0] == '.ends':
             break
         elif inside and tokens and tokens[-1] in ('meaqf_cmfb', 'meaqf_cmfb3') and instance in (None, tokens[0]):
-            x = tokens[CMC]
-            tokens[CMC] = f'tb_y{tag}'
+            pin = CMC[tokens[-1]]
+            x = tokens[pin]
+            tokens[pin] = f'tb_y{tag}'
             lines[index] = ' '.join(tokens)
             lines[index + 1:index + 1] = [f'vtian{tag} {x} tb_y{tag} dc 0 ac {{tb_vinj{tag}}}',
                                           f'itian{tag} 0 {x} dc 0 ac {{tb_iinj{tag}}}']

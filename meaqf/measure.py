@@ -251,3 +251,11 @@ def worst(values, lowest=True):
     figures = {name: _number(value, str(name)) for name, value in values.items()}
     name = (min if lowest else max)(figures, key=figures.get)
     return name, figures[name]
+
+
+def largest_difference(first, second):
+    # node voltages of two solutions of one circuit, by node name
+    if not first or set(first) != set(second):
+        raise MeasureError(f'the two solutions name different nodes: {sorted(first)} and {sorted(second)}')
+    gaps = {name: abs(_number(first[name], name) - _number(second[name], name)) for name in first}
+    return worst(gaps, lowest=False)

@@ -40,8 +40,9 @@ GROUPS = {
     'input': ('xmip', 'xmin'),
     'degeneration': ('xr1', 'xr2'),
     'mirror': ('xmmdp', 'xmmdn', 'xmmop', 'xmmon', 'xrdp', 'xrdn', 'xrsp', 'xrsn'),
+    'shift': ('xrlsp', 'xrlsn', 'xmgp', 'xmgn'),
     'cascode': ('xmcdp', 'xmcdn', 'xmcop', 'xmcon'),
-    'source': ('xmpop', 'xmpon'),
+    'source': ('xmpop', 'xmpon', 'xmqop', 'xmqon'),
     'sink': ('xmkp', 'xmkn', 'xrkp', 'xrkn'),
 }
 # a device's total carries no suffix: n.PATH.nsg13_lv_pmos, n.PATH.nr1, or a bench element's bare name

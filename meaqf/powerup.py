@@ -34,23 +34,34 @@ def settle(corner, netlists, start):
         session.command(f'alterparam tb_ramp={RAMP:.6g}')
         session.command('reset')
     time = session.transient(STEP, STOP, MAX_STEPS, uic=start == 'ramp')
+    nodes = ['vcm'] + [node for pair in PAIRS.values() for node in pair]
+    final = {node: session.vector(f'v({node})')[-1] for node in nodes}
     common = {name: (session.vector(f'v({p})') + session.vector(f'v({n})')) / 2 for name, (p, n) in PAIRS.items()}
-    return measure.settle_time(time, common, session.vector('v(vcm)'), TOLERANCE)
+    settled = measure.settle_time(time, common, session.vector('v(vcm)'), TOLERANCE)
+    if start != 'ramp':
+        return settled, None
+    # the end of the start from zero must be the DC operating point, or AC runs around that point are wrong
+    session.command('op')
+    dc = {node: session.vector(f'v({node})')[0] for node in nodes}
+    return settled, measure.largest_difference(final, dc)
 
 
 def main():
     try:
         corner = corner_from_environment()
         netlists = cell_netlists()
-        times = {start: settle(corner, netlists, start) for start in ('ramp', 'high', 'low')}
+        runs = {start: settle(corner, netlists, start) for start in ('ramp', 'high', 'low')}
     except measure.NotSettled as error:
         print(f'error: never settled: {error}', file=sys.stderr)
         return 1
     except (BenchError, SpiceError, measure.MeasureError) as error:
         print(f'error: {error}', file=sys.stderr)
         return 1
+    times = {start: settled for start, (settled, _) in runs.items()}
     for start, value in times.items():
         print(f'settle_{start}_us = {value * 1e6:.6g}')
+    _, gap = runs['ramp'][1]
+    print(f'op_gap_mv = {gap * 1e3:.6g}')
     start, value = measure.worst(times, lowest=False)
     print(f'settle_us = {value * 1e6:.6g}')
     return 0

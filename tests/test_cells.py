@@ -10,9 +10,9 @@ LEAVES = ['meaqf_bias', 'meaqf_vcm', 'meaqf_ota', 'meaqf_ota_damp', 'meaqf_cmfb'
           'meaqf_capbank']
 
 
-@pytest.mark.parametrize('script', ['gen_cells.py', 'gen_arrays.py'])
-def test_generators_reproduce_the_committed_schematics(tmp_path, script):
-    subprocess.run([sys.executable, str(ROOT / 'cells' / script), str(tmp_path)], check=True, capture_output=True)
+def test_array_generator_reproduces_the_committed_schematics(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / 'cells' / 'gen_arrays.py'), str(tmp_path)], check=True,
+                   capture_output=True)
     written = sorted(tmp_path.glob('*.s[cy][hm]'))
     assert written
     for path in written:

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from meaqf import measure
 from meaqf.measure import (MeasureError, phasors, NotSettled, noise_rms, peak, phase_margin, rejection_db, settle_time,
                            thd, tian, tones, worst)
 from meaqf.spice import Session
@@ -296,3 +297,24 @@ def test_phasors_bad_input():
         phasors(t, np.sin(t), [-455e3], 0, 1e-5)
     with pytest.raises(MeasureError):
         phasors(t, [float('nan')] * 1000, [455e3], 0, 1e-5)
+
+
+def test_largest_difference_names_the_worst_node_in_either_order():
+    transient = {'v3p': 0.512, 'v3n': 0.500, 'vcm': 0.505}
+    dc = {'v3p': 0.500, 'v3n': 0.503, 'vcm': 0.505}
+    assert measure.largest_difference(transient, dc) == ('v3p', pytest.approx(0.012))
+    assert measure.largest_difference(dc, transient) == ('v3p', pytest.approx(0.012))
+    swapped = {'v3p': 0.503, 'v3n': 0.512, 'vcm': 0.505}
+    assert measure.largest_difference(swapped, {'v3p': 0.500, 'v3n': 0.500, 'vcm': 0.505}) == ('v3n', pytest.approx(0.012))
+
+
+@pytest.mark.parametrize('first, second', [
+    ({}, {}),
+    ({'v3p': 0.5}, {'v3n': 0.5}),
+    ({'v3p': 0.5, 'v3n': 0.5}, {'v3p': 0.5}),
+    ({'v3p': float('nan')}, {'v3p': 0.5}),
+    ({'v3p': 'garbled'}, {'v3p': 0.5}),
+])
+def test_largest_difference_refuses_unlike_or_garbled_solutions(first, second):
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(first, second)

@@ -47,19 +47,21 @@ bop outp vss v=v(vcm, vss) + 0.5*(v(v2p, v2n) - {ideal_cubic}*v(v2p, v2n)*v(v2p,
 bon outn vss v=v(vcm, vss) - 0.5*(v(v2p, v2n) - {ideal_cubic}*v(v2p, v2n)*v(v2p, v2n)*v(v2p, v2n))
 .ends
 
-.subckt meaqf_ota_damp inp inn outp outn cmc vbp vbc vdd vss
+.subckt meaqf_ota_damp inp inn outp outn cmc vbp vbo vdd vss
 cinp inp vss 1f
 cinn inn vss 1f
 routp outp vss 1g
 routn outn vss 1g
 rcmc cmc vss 1g
 rvbp vbp vss 1g
-rvbc vbc vss 1g
+rvbo vbo vss 1g
 .ends
 
 * the load's bias, a plain diode
-.subckt meaqf_bias ibias vbc vdd vss
+.subckt meaqf_bias ibias vbo vbn vbc vdd vss
 dbias vdd ibias dstandin
+rvbo vbo vss 1g
+rvbn vbn vss 1g
 rvbc vbc vss 1g
 .model dstandin d
 .ends

@@ -1,36 +1,43 @@
-# Sign-off run of the first cut
+# Sign-off run of the revised circuit
 
-`.ci/run` on a clean clone of commit c9443e0, with an empty HOME, on 2026-12-24. The whole run (install, `make test`,
-`signoff run signoff/meaqf.toml`) took 12 min 51 s of wall time and 77 min of CPU time (`/usr/bin/time`: 4598 s user,
-19 s system) on this machine, which ran several benches at once. On two cores the same CPU time takes about 39 min of
-wall time. The verdict was SIGNOFF OPEN: every failing item stands in signoff/pending. The fault cc_on_diode_side was
-caught: with it, function_tt read -31.7 dB against 24.1 dB on the clean design. An earlier run of the same circuit
-(commit c3236c5, before the documents were finished) gave the same figures.
+`.ci/run` on a clean clone of commit 03c8834 with an empty HOME, on 2026-12-24. The circuit is that of commit c6e4e84
+(the R5 pair on V3, 7.5 uA tails). The whole run (install, `make test`, `signoff run signoff/meaqf.toml`) took 13 min 43 s of wall time and
+85 min (5096 s user, 23 s system) of CPU time (`/usr/bin/time`), on this machine with eight cores; on two cores the same CPU time takes about
+43 min of wall time. The verdict was SIGNOFF OPEN with exit 0: the items that fail stand in signoff/pending (the four
+model rows, whose model is not built, and level_gain at ff_cold). The fault cc_on_diode_side was caught:
+with it, function_tt read -30.5 dB against 23.7 dB on the clean design. An earlier run of the same circuit (commit
+2feb9d7, before the fault patch was redrawn for the new schematic and the op_dc figure was declared as printed)
+gave the same figures.
 
-All figures are from the schematic netlists. "none" means that the bench printed no such figure at that corner (the
-reason is in signoff/pending).
+All figures are from the schematic netlists, at each corner's own supply and temperature; "none" means that the
+bench printed no such figure there.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| f0 after trim (kHz) | 456.4 | 457.1 | 449.9 | none | none |
-| Q after trim | 34.5 | 34.6 | 51.5 | none | none |
-| gain at f0 (dB) | -0.50 | -0.75 | 2.87 | none | none |
-| f code | 124 | 79 | 79 | none | none |
-| q code | 19 | 11 | 11 | none | none |
-| f0 at mid codes (kHz) | 450.0 | 383.6 | 377.6 | none | none |
-| Q at mid codes | 37.3 | 28.4 | 36.1 | none | none |
-| THD at 300 mVpp (%) | 0.178 | 0.128 | 0.130 | none | none |
-| f0 shift at 300 mVpp (%) | -2.27 | -1.95 | -2.21 | none | none |
-| gain at f0, 300 mVpp (dB) | -4.39 | -5.73 | -3.44 | none | none |
-| output noise (mVrms) | 0.656 | 0.695 | 0.681 | 0.687 | 0.688 |
-| signed Q at the noise codes | 37.3 | 28.4 | 36.0 | none | 47.3 |
-| worst CMFB margin (deg) | 73.2 | 73.3 | none | 77.0 | 72.5 |
-| V3 loop margin (deg) | 73.2 | 73.3 | none | 77.0 | 72.5 |
-| supply at 1.2 V, 27 C (uA) | 113.3 | 112.6 | 112.6 | 113.9 | 113.9 |
-| rejection (dB) | 24.1 | 23.8 | 21.9 | -28.6 | 16.6 |
-| CM settling (us) | 12.7 | 11.7 | 12.2 | none | 13.2 |
+| f0 after trim (kHz) | 455.4 | 458.9 | 452.5 | 452.5 | 460.9 |
+| Q after trim | 34.19 | 34.70 | 38.74 | 36.03 | 31.86 |
+| gain at f0 (dB) | +0.51 | +0.61 | +1.61 | +0.99 | -0.05 |
+| f code | 140 | 93 | 93 | 201 | 201 |
+| q code | 10 | 5 | 5 | 17 | 17 |
+| f0 at mid codes (kHz) | 473.7 | 406.3 | 400.6 | 561.0 | 571.4 |
+| Q at mid codes | 26.4 | 20.8 | 22.2 | 42.6 | 35.5 |
+| THD at 300 mVpp (%) | 0.118 | 0.110 | 0.047 | 0.114 | 0.179 |
+| shift of f0 at 300 mVpp (%) | -1.02 | -0.99 | -0.55 | -0.98 | -1.39 |
+| gain at f0 at 300 mVpp (dB) | -0.99 | -0.87 | +0.92 | -0.58 | -2.21 |
+| THD at 480 mVpp, stretch (%) | 0.363 | 0.353 | 0.157 | 0.336 | none |
+| output noise (mVrms) | 0.798 | 0.671 | 0.772 | 0.533 | 0.699 |
+| worst CMFB margin (deg) | 66.96 | 67.21 | 65.04 | 64.62 | 67.54 |
+| V3 loop margin (deg) | 80.8 | 84.4 | 81.1 | 74.5 | 78.5 |
+| supply at 1.2 V, 27 C (uA) | 112.7 | 110.5 | 110.5 | 114.7 | 114.7 |
+| rejection (dB) | 23.7 | 24.7 | 23.5 | 22.7 | 24.1 |
+| CM settling (us) | 25.3 | 31.6 | 30.9 | 22.8 | 22.0 |
+| DC point against the end of the start (mV) | 0.00016 | 0.00055 | 0.00063 | 0.0014 | 0.00042 |
 
-Q after trim over the ten mismatch samples at tt: 34.21 to 35.04. V3's offset, the trim's DC check, ranged
-from -6.7 mV to 3.1 mV and was equal before the search and after the measurement in every sample.
+Q after trim over the ten mismatch samples at tt: 33.90 to 35.61. V3's offset, the trim's DC check, was equal
+before the search and after the measurement in every sample.
 
-The stretch row thd_480 printed no figure at any corner: the output compresses near 360 mVpp at tt.
+Q after trim at tt, held at the codes chosen at 1.2 V and 27 C (row q_drift): 34.73 at 0 C and 1.08 V, 31.54 at
+0 C and 1.32 V, 38.71 at 70 C and 1.08 V, 35.44 at 70 C and 1.32 V.
+
+At 480 mVpp the output at ff_cold compresses near 428 mVpp (it grows as the drive to the 0.19), so the stretch row
+has no figure there.
