@@ -2,7 +2,7 @@ Budgets
 =======
 
 The plan's budgets set against what the blocks of this revision measure on the schematic. A run named ``sim BENCH
-CORNER`` is ``signoff sim signoff/meaqf.toml BENCH --corner CORNER`` on the netlists of commit c6e4e84 (bench decks
+CORNER`` is ``signoff sim signoff/meaqf.toml BENCH --corner CORNER`` on the netlists of commit eb239c1 (bench decks
 with the PTAT bias of the filter), and ``signoff run`` is the sign-off recorded in runs/signoff.md. Figures are at tt
 (1.2 V, 27 C) and mid codes (f = 128, q = 16) unless a corner is named.
 

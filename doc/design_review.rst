@@ -129,7 +129,7 @@ The first cut was measured at the five corners and the plan was revised (the R5 
 to Gm1, Gm2 and Gm4, a replica vbc and a level-shifted mirror). The findings below are those of the plan's second
 review, numbered as there, and of one more review of the circuit as built: a reader who had no part in it was given
 the specification, the plan and a description of the cells, worked by hand and reported faults R1 to R3 with their
-failing cases. Figures are from the schematic of commit c6e4e84. ``sim BENCH CORNER`` runs one bench at one corner
+failing cases. Figures are from the schematic of commit eb239c1. ``sim BENCH CORNER`` runs one bench at one corner
 with that corner's own supply and temperature.
 
 .. list-table::
