@@ -156,8 +156,9 @@ with that corner's own supply and temperature.
        replica of one cascode finger over a PTAT drop.
      - bench headroom (diode-side cascode and mirror at the crest, every corner); crossing ff_low_hot
      - The diode-side cascode keeps 54 mV at ff_hot and 51 mV at ff, 1.08 V, 70 C (sim headroom ff_hot,
-       runs/crossings.md). The mirror devices sit up to 16 mV inside triode at the crest at the ff and bcs
-       crossings, which leaves the 1:1 ratio alone because both sides see one drain voltage.
+       runs/crossings.md). The mirror devices sit up to 24 mV inside triode at the crest at the bcs crossings
+       (16 mV at ff, 1.08 V, 70 C), which leaves the 1:1 ratio alone because both sides see one drain voltage;
+       the trim still lands f0, Q and gain inside their rows at every crossing.
    * - 15. The CM window at ss_hot is already spent
      - The first cut's tail kept 19 mV and its output cascode 13 mV at the crest; saturating the mirror spent more.
      - serious
