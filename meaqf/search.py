@@ -5,6 +5,11 @@ class SearchError(RuntimeError):
     pass
 
 
+class EndError(SearchError):
+    # the search ended at an end of its code range
+    pass
+
+
 def search(measure, low, high, target, rising):
     if not (isinstance(low, int) and isinstance(high, int)) or high - low < 2:
         raise SearchError(f'code range {low}..{high} needs integer ends and at least one code between them')
@@ -53,5 +58,5 @@ def search(measure, low, high, target, rising):
     if any(step < 0 if rising else step > 0 for step in steps):
         raise SearchError(f'figure is not {"rising" if rising else "falling"} with the code: {sorted(history)}')
     if code in (low, high):
-        raise SearchError(f'search ended at code {code}, an end of {low}..{high}, with {figures[code]:g} against {target:g}')
+        raise EndError(f'search ended at code {code}, an end of {low}..{high}, with {figures[code]:g} against {target:g}')
     return code, figures[code], history

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from meaqf import measure
-from meaqf.search import search
+from meaqf.search import EndError, search
 from meaqf.spice import Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +17,8 @@ F_TARGET = 455.8e3
 QINV_TARGET = 0.02886
 F_MID, Q_MID = 128, 16
 F_CODES, Q_CODES = (0, 255), (0, 31)
+# the second f search looks this many codes either side of the first one's code before it searches the whole range
+F_BRACKET = 4
 
 # The same draw rebuilds the same circuit at every reset, so the two operating points agree to the last digits.
 # A new draw moves V3's offset by millivolts, and 20 uV stays clear of both.
@@ -77,39 +79,74 @@ def cell_netlists(environ=os.environ):
     return paths
 
 
-def write_deck(corner, name, netlists):
+def write_deck(corner, name, netlists, nodeset=None):
+    # without a nodeset the deck saves every node, for the start that writes one
     fixture = ROOT / FIXTURE
     if not fixture.is_file():
         raise BenchError(f'no fixture {fixture}')
     lines = [f'MEAQF {name} bench', f'.include {corner.header}', f'.include {corner.netlist}']
     lines += [f'.include {path}' for path in netlists]
-    lines += [f'.include {fixture}', '.option method=gear reltol=1e-4',
-              '.save v(outp) v(outn) v(xdut.v3p) v(xdut.v3n)', '.end']
-    deck = corner.folder / f'{name}.sp'
+    lines += [f'.include {fixture}', '.option method=gear reltol=1e-4']
+    if nodeset is not None:
+        lines += [f'.include {nodeset}', '.save v(outp) v(outn) v(xdut.v3p) v(xdut.v3n)']
+    lines += ['.end']
+    deck = corner.folder / (f'{name}.sp' if nodeset is not None else f'{name}_start.sp')
     deck.write_text('\n'.join(lines) + '\n')
     return deck
+
+
+def code_sources(fcode, qcode, vdd):
+    # the fixture's code sources, each at vdd for a one
+    bits = [(f'vf{bit}', fcode >> bit & 1) for bit in range(8)] + [(f'vq{bit}', qcode >> bit & 1) for bit in range(5)]
+    return {source: vdd * value for source, value in bits}
 
 
 class Trim:
     def __init__(self, corner, name, netlists=None, log=print):
         self.corner = corner
         self.log = log
-        deck = write_deck(corner, name, cell_netlists() if netlists is None else netlists)
+        netlists = cell_netlists() if netlists is None else netlists
         self.session = Session(corner.folder, seed=corner.seed)
-        self.session.load(deck.name)
         self.trim_conditions = Conditions(TRIM_VDD, TRIM_TEMP)
+        self.state = None
         self.offset = None
         self.codes = None
+        nodeset = self.write_nodeset(write_deck(corner, name, netlists), corner.folder / f'{name}.nodeset')
+        self.session.load(write_deck(corner, name, netlists, nodeset).name)
+        self.state = None
 
-    def set(self, conditions, fcode, qcode, **parameters):
+    def write_nodeset(self, deck, path):
+        # Every operating point of the search then starts from the one at the mid codes, and Newton converges in tens
+        # of iterations in place of some 600 of gmin stepping; the nodeset only starts the iteration, so each point
+        # is still solved to the deck's tolerances.
+        self.session.load(deck.name)
+        self.set(self.trim_conditions, F_MID, Q_MID)
+        self.session.command('op')
+        nodes = [name for name in self.session.names() if '#' not in name and not name.startswith(('@', 'i('))]
+        if not nodes:
+            raise BenchError('the operating point at the mid codes gave no node voltages for the nodeset')
+        lines = [f'.nodeset v({name})={float(self.session.vector(name)[0]):.12g}' for name in nodes]
+        path.write_text('* written by meaqf.trim from the operating point at the mid codes, 1.2 V and 27 C\n'
+                        + '\n'.join(lines) + '\n')
+        return path
+
+    def set(self, conditions, fcode, qcode, parse=False, **parameters):
+        if not parse and not parameters and self.state is not None and self.state[0] == conditions:
+            # only the codes change: the code sources are altered in place, which needs no new parse of the deck
+            for source, value in code_sources(fcode, qcode, conditions.vdd).items():
+                self.session.command(f'alter {source} dc={value:.9g}')
+            return
         for name, value in {'vdd': conditions.vdd, 'tb_fcode': fcode, 'tb_qcode': qcode, **parameters}.items():
             self.session.command(f'alterparam {name}={value:.9g}')
         self.session.command('reset')
         # reset goes back to the header's .temp, so the temperature is set after it
         self.session.command(f'option temp={conditions.temp:.9g}')
+        # a tone's parameters stay set after it, so the next change of codes parses the deck again
+        self.state = None if parameters else (conditions,)
 
     def v3_offset(self):
-        self.set(self.trim_conditions, F_MID, Q_MID)
+        # the deck is parsed again, which draws the mismatch again: the same seed must give the same offset
+        self.set(self.trim_conditions, F_MID, Q_MID, parse=True)
         self.session.command('op')
         return float(self.session.vector('v(xdut.v3p)')[0] - self.session.vector('v(xdut.v3n)')[0])
 
@@ -131,11 +168,23 @@ class Trim:
             centre, span = fine.f0_hz, 2 / abs(fine.q)
         return fine
 
-    def search_f(self, qcode):
-        code, figure, history = search(lambda code: self.peak(self.trim_conditions, code, qcode).f0_hz,
-                                       *F_CODES, F_TARGET, rising=False)
-        self.log(f'f search at q = {qcode}: ' + ', '.join(f'{code} {value / 1e3:.3f} kHz' for code, value in history))
-        return code
+    def search_f(self, qcode, around=None):
+        # f0 falls with the code, so a search inside a bracket that ends strictly inside it finds the same code as a
+        # search of the whole range; one that ends at an end of the bracket is done again over the whole range
+        ranges = [F_CODES]
+        if around is not None:
+            ranges.insert(0, (max(F_CODES[0], around - F_BRACKET), min(F_CODES[1], around + F_BRACKET)))
+        for low, high in ranges:
+            try:
+                code, figure, history = search(lambda code: self.peak(self.trim_conditions, code, qcode).f0_hz,
+                                               low, high, F_TARGET, rising=False)
+            except EndError as error:
+                if (low, high) == F_CODES:
+                    raise
+                self.log(f'f search at q = {qcode} in {low}..{high}: {error}')
+                continue
+            self.log(f'f search at q = {qcode}: ' + ', '.join(f'{code} {value / 1e3:.3f} kHz' for code, value in history))
+            return code
 
     def search_q(self, fcode):
         # 1/Q of the signed Q rises with q, and a negative Q (too little damping) lies below the target
@@ -154,7 +203,7 @@ class Trim:
         fcode = self.search_f(Q_MID)
         self.codes = fcode, Q_MID
         qcode = self.search_q(fcode)
-        fcode = self.search_f(qcode)
+        fcode = self.search_f(qcode, around=fcode)
         self.codes = fcode, qcode
         return self.codes
 

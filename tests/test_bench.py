@@ -166,3 +166,26 @@ def test_function_fails_when_the_corner_oscillates(tmp_path, monkeypatch, capsys
     assert status == 0, error
     # the growing oscillation is left at the output, so the figure falls below the 17 dB of the function rows
     assert found['rejection_db'][0] < 17
+
+
+def test_trim_starts_every_point_from_the_nodeset_of_the_mid_codes(tmp_path, monkeypatch, capsys):
+    setup(tmp_path, monkeypatch)
+    status, found, error = run('trim', capsys)
+    assert status == 0, error
+    nodeset = (tmp_path / 'trim.nodeset').read_text()
+    assert re.search(r'(?m)^\.nodeset v\(xdut\.v3p\)=0\.6\d*$', nodeset)
+    assert not re.search(r'#branch', nodeset)
+    assert f'.include {tmp_path / "trim.nodeset"}' in (tmp_path / 'trim.sp').read_text()
+
+
+def test_second_f_search_falls_back_to_the_whole_range(tmp_path, monkeypatch):
+    case = setup(tmp_path, monkeypatch)
+    fcode = nearest(lambda code: f0_model(code, 1.2, 27, case), range(256), trim.F_TARGET)
+    notes = []
+    search = trim.Trim(trim.corner_from_environment(), 'trim', log=notes.append)
+    # a bracket round the answer is searched alone, and one far from it is searched again over all codes
+    assert search.search_f(16, around=fcode + 1) == fcode
+    assert len(re.findall(r'\d+ \d+\.\d+ kHz', notes[-1])) <= 4
+    assert search.search_f(16, around=fcode + 20) == fcode
+    assert 'in ' in notes[-2] and 'an end of' in notes[-2]
+    assert len(re.findall(r'\d+ \d+\.\d+ kHz', notes[-1])) >= 8

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from meaqf.search import SearchError, search
+from meaqf.search import EndError, SearchError, search
 
 
 def f0_rising(code):
@@ -39,8 +39,25 @@ def test_search_near_each_end(measure, rising):
     assert search(measure, low, high, measure(1), rising)[0] == 1
     assert search(measure, low, high, measure(62), rising)[0] == 62
     for code in (low, high):
-        with pytest.raises(SearchError):
+        with pytest.raises(EndError):
             search(measure, low, high, measure(code), rising)
+
+
+@pytest.mark.parametrize('measure, rising', [(f0_rising, True), (q_falling, False)])
+def test_search_in_a_bracket_agrees_with_the_whole_range(measure, rising):
+    # a bracket that holds the answer strictly inside gives the same code; one that does not ends at an end
+    inner = sorted([measure(1), measure(62)])
+    for step in range(1, 40):
+        target = inner[0] + (inner[1] - inner[0]) * step / 40
+        whole = search(measure, 0, 63, target, rising)[0]
+        for low, high in ((whole - 4, whole + 4), (whole - 1, whole + 1), (whole - 7, whole + 2)):
+            low, high = max(low, 0), min(high, 63)
+            if low < whole < high:
+                assert search(measure, low, high, target, rising)[0] == whole
+        for low, high in ((whole + 1, whole + 9), (whole - 9, whole - 1)):
+            if low >= 0 and high <= 63:
+                with pytest.raises(EndError):
+                    search(measure, low, high, target, rising)
 
 
 @pytest.mark.parametrize('measure, rising', [(f0_rising, True), (q_falling, False)])
