@@ -79,8 +79,8 @@ def cell_netlists(environ=os.environ):
     return paths
 
 
-def write_deck(corner, name, netlists, nodeset=None):
-    # without a nodeset the deck saves every node, for the start that writes one
+def write_deck(corner, name, netlists, nodeset=None, save=True):
+    # the start deck saves every node, for the nodeset; the others only the outputs and V3
     fixture = ROOT / FIXTURE
     if not fixture.is_file():
         raise BenchError(f'no fixture {fixture}')
@@ -88,9 +88,12 @@ def write_deck(corner, name, netlists, nodeset=None):
     lines += [f'.include {path}' for path in netlists]
     lines += [f'.include {fixture}', '.option method=gear reltol=1e-4']
     if nodeset is not None:
-        lines += [f'.include {nodeset}', '.save v(outp) v(outn) v(xdut.v3p) v(xdut.v3n)']
+        lines += [f'.include {nodeset}']
+    if save:
+        lines += ['.save v(outp) v(outn) v(xdut.v3p) v(xdut.v3n)']
     lines += ['.end']
-    deck = corner.folder / (f'{name}.sp' if nodeset is not None else f'{name}_start.sp')
+    suffix = '_start' if not save else '_search' if nodeset is not None else ''
+    deck = corner.folder / f'{name}{suffix}.sp'
     deck.write_text('\n'.join(lines) + '\n')
     return deck
 
@@ -111,16 +114,27 @@ class Trim:
         self.state = None
         self.offset = None
         self.codes = None
-        nodeset = self.write_nodeset(write_deck(corner, name, netlists), corner.folder / f'{name}.nodeset')
-        self.session.load(write_deck(corner, name, netlists, nodeset).name)
-        self.state = None
+        self.loaded = None
+        # The search runs at the trim's conditions on a deck whose nodeset is the operating point at the mid codes
+        # there. Other conditions and tones take the plain deck: at ss, 1.08 V and 0 C that nodeset led gmin and
+        # source stepping astray, and ngspice fell back on a transient start that was no DC solution.
+        self.decks = {'start': write_deck(corner, name, netlists, save=False).name,
+                      'plain': write_deck(corner, name, netlists).name}
+        nodeset = self.write_nodeset(corner.folder / f'{name}.nodeset')
+        self.decks['search'] = write_deck(corner, name, netlists, nodeset).name
 
-    def write_nodeset(self, deck, path):
+    def use(self, deck):
+        if self.loaded != deck:
+            self.session.load(self.decks[deck])
+            self.loaded = deck
+            self.state = None
+
+    def write_nodeset(self, path):
         # Every operating point of the search then starts from the one at the mid codes, and Newton converges in tens
         # of iterations in place of some 600 of gmin stepping; the nodeset only starts the iteration, so each point
         # is still solved to the deck's tolerances.
-        self.session.load(deck.name)
-        self.set(self.trim_conditions, F_MID, Q_MID)
+        self.use('start')
+        self.set(self.trim_conditions, F_MID, Q_MID, deck='start')
         self.session.command('op')
         nodes = [name for name in self.session.names() if '#' not in name and not name.startswith(('@', 'i('))]
         if not nodes:
@@ -130,7 +144,10 @@ class Trim:
                         + '\n'.join(lines) + '\n')
         return path
 
-    def set(self, conditions, fcode, qcode, parse=False, **parameters):
+    def set(self, conditions, fcode, qcode, parse=False, deck=None, **parameters):
+        if deck is None:
+            deck = 'search' if conditions == self.trim_conditions and not parameters else 'plain'
+        self.use(deck)
         if not parse and not parameters and self.state is not None and self.state[0] == conditions:
             # only the codes change: the code sources are altered in place, which needs no new parse of the deck
             for source, value in code_sources(fcode, qcode, conditions.vdd).items():

@@ -175,7 +175,8 @@ def test_trim_starts_every_point_from_the_nodeset_of_the_mid_codes(tmp_path, mon
     nodeset = (tmp_path / 'trim.nodeset').read_text()
     assert re.search(r'(?m)^\.nodeset v\(xdut\.v3p\)=0\.6\d*$', nodeset)
     assert not re.search(r'#branch', nodeset)
-    assert f'.include {tmp_path / "trim.nodeset"}' in (tmp_path / 'trim.sp').read_text()
+    assert f'.include {tmp_path / "trim.nodeset"}' in (tmp_path / 'trim_search.sp').read_text()
+    assert "nodeset" not in (tmp_path / "trim.sp").read_text()
 
 
 def test_second_f_search_falls_back_to_the_whole_range(tmp_path, monkeypatch):
