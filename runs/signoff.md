@@ -1,13 +1,18 @@
 # Sign-off run of the revised circuit
 
-`.ci/run` on a clean clone of commit 03c8834 with an empty HOME, on 2026-12-24. The circuit is that of commit c6e4e84
-(the R5 pair on V3, 7.5 uA tails). The whole run (install, `make test`, `signoff run signoff/meaqf.toml`) took 13 min 43 s of wall time and
-85 min (5096 s user, 23 s system) of CPU time (`/usr/bin/time`), on this machine with eight cores; on two cores the same CPU time takes about
-43 min of wall time. The verdict was SIGNOFF OPEN with exit 0: the items that fail stand in signoff/pending (the four
-model rows, whose model is not built, and level_gain at ff_cold). The fault cc_on_diode_side was caught:
-with it, function_tt read -30.5 dB against 23.7 dB on the clean design. An earlier run of the same circuit (commit
-2feb9d7, before the fault patch was redrawn for the new schematic and the op_dc figure was declared as printed)
-gave the same figures.
+`.ci/run` on a clean clone of commit e0d9a13 with an empty HOME, on 2026-12-24, pinned to two cores
+(`taskset -c 0,1`). The whole run (install, `make test`, `signoff run signoff/meaqf.toml`) took 46 min 3 s of wall
+time and 89 min (5311 s user, 22 s system) of CPU time (`/usr/bin/time`). The verdict was SIGNOFF OPEN with exit 0:
+the items that fail stand in signoff/pending (the four model rows, whose model is not built, and level_gain at
+ff_cold). The fault cc_on_diode_side was caught: with it, function_tt read -30.5 dB against 23.7 dB on the clean
+design.
+
+Two earlier runs of the same circuit on this machine: commit b4444f4 on eight cores took 29 min 23 s of wall time
+and 190 min of CPU time, and commit 5e9b49a on two cores took 70 min 32 s, past the 60 minutes allowed; both gave
+the figures below. The trim's operating points then came from some 640 iterations of gmin stepping each; the trim
+now starts them from a nodeset (doc/design_notes.rst, "Bench: the sign-off took 70 minutes on two cores"), and its
+codes and figures are unchanged to the digits printed here. Commit 5d2b133, which kept that nodeset at the corners'
+own supply and temperature, failed at ss_cold (42 min 25 s on two cores) and is described in the same note.
 
 All figures are from the schematic netlists, at each corner's own supply and temperature; "none" means that the
 bench printed no such figure there.
