@@ -208,13 +208,15 @@ loop at tt, ss_hot, ff_hot and ff_cold (bench cmfb).
 Bench: the sign-off took 70 minutes on two cores
 -------------------------------------------------
 ``.ci/run`` pinned to two cores took 70 min 32 s of wall time, past the 60 minutes allowed. The trim, which every
-trim, thd, thd480 and function run repeats, took about 105 s at tt: each AC analysis starts its operating point from
-the devices' initial junction guesses, and direct Newton never converged there, so each took some 640 iterations of
-gmin stepping (1.6 s), and each change of code parsed the whole deck again (1.2 s). The search now runs on a deck
-whose nodeset is the operating point at the mid codes (a handful of iterations per point), the code sources are
-altered in place, and the second f search looks four codes either side of the first one's answer before it searches
-the whole range. The trim at tt takes about 32 s with the same codes and figures. The first form of the fix kept the
-nodeset for the figures at the corner's own supply and temperature too: at ss_cold (1.08 V, 0 C) gmin and source
-stepping then failed from it, ngspice took the end of a transient start that was no DC solution, and the trim found
-its peak at 150 kHz. The nodeset is now used only at the trim's own 1.2 V and 27 C, and only for small-signal runs.
-The sign-off on two cores then took 46 min 3 s (runs/signoff.md).
+trim, thd, thd480 and function run repeats, took about 105 s at tt (sim trim tt, schematic, alone on the machine):
+each AC analysis starts its operating point from the devices' initial junction guesses, and direct Newton never
+converged there, so each took some 640 iterations of gmin stepping (1.6 s), and each change of code parsed the whole
+deck again (1.2 s). The search now runs on a deck whose nodeset is the operating point at the mid codes (a handful of
+iterations per point), the code sources are altered in place, and the second f search looks four codes either side of
+the first one's answer before it searches the whole range. The trim at tt takes about 32 s with the same codes and
+figures (the bench trim at tt run by hand, schematic). The first form of the fix kept the nodeset for the figures at
+the corner's own supply and temperature too: at ss_cold (1.08 V, 0 C) gmin and source stepping then failed from it,
+ngspice took the end of a transient start that was no DC solution, and the trim found its peak at 150 kHz. The
+nodeset is now used only at the trim's own 1.2 V and 27 C, and only for small-signal runs, and an ngspice run that
+reaches that transient start now fails (meaqf/spice.py) in place of being measured. The sign-off on two cores then
+took 46 min 3 s (runs/signoff.md).

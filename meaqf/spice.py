@@ -12,7 +12,10 @@ import numpy as np
 LIBRARY = '/usr/local/lib/libngspice.so'
 FAILURES = ('timestep too small', 'simulation(s) aborted', 'no such vector', 'no such command',
             'is not a valid', 'not available', 'cannot recover', 'could not find', 'interrupted due to error',
-            'simulation interrupted')
+            'simulation interrupted',
+            # ngspice's last resort for an operating point takes the end of a transient start, which need not be a
+            # DC solution, so a run that reaches it has no operating point to measure
+            'transient op started')
 FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)(?:\s.*)?$', re.I)
 TIME, FREQUENCY = 1, 2
 

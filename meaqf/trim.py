@@ -133,7 +133,6 @@ class Trim:
         # Every operating point of the search then starts from the one at the mid codes, and Newton converges in tens
         # of iterations in place of some 600 of gmin stepping; the nodeset only starts the iteration, so each point
         # is still solved to the deck's tolerances.
-        self.use('start')
         self.set(self.trim_conditions, F_MID, Q_MID, deck='start')
         self.session.command('op')
         nodes = [name for name in self.session.names() if '#' not in name and not name.startswith(('@', 'i('))]
@@ -148,7 +147,7 @@ class Trim:
         if deck is None:
             deck = 'search' if conditions == self.trim_conditions and not parameters else 'plain'
         self.use(deck)
-        if not parse and not parameters and self.state is not None and self.state[0] == conditions:
+        if not parse and not parameters and self.state == conditions:
             # only the codes change: the code sources are altered in place, which needs no new parse of the deck
             for source, value in code_sources(fcode, qcode, conditions.vdd).items():
                 self.session.command(f'alter {source} dc={value:.9g}')
@@ -159,7 +158,7 @@ class Trim:
         # reset goes back to the header's .temp, so the temperature is set after it
         self.session.command(f'option temp={conditions.temp:.9g}')
         # a tone's parameters stay set after it, so the next change of codes parses the deck again
-        self.state = None if parameters else (conditions,)
+        self.state = None if parameters else conditions
 
     def v3_offset(self):
         # the deck is parsed again, which draws the mismatch again: the same seed must give the same offset

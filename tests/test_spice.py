@@ -32,6 +32,15 @@ def corner(freq, response):
     return math.exp(math.log(freq[index - 1]) + fraction * math.log(freq[index] / freq[index - 1]))
 
 
+FALLBACK = """divider whose operating point may come only from ngspice's transient start
+.option noopiter gminsteps=0 srcsteps=0
+v1 in 0 dc 1
+r1 in out 1k
+r2 out 0 1k
+.end
+"""
+
+
 def write(folder, name, text):
     (folder / name).write_text(text)
     return folder / name
@@ -164,3 +173,17 @@ def test_transient_bounded_by_steps(tmp_path):
     for args in [(0, 1e-6, 100), (1e-9, 1e-6, 0), (1e-9, 1e-6, 100, 2e-6)]:
         with pytest.raises(SpiceError):
             session.transient(*args)
+
+
+def test_operating_point_from_a_transient_start_fails(tmp_path):
+    # with direct Newton, gmin and source stepping off, ngspice takes the end of a transient start as the operating
+    # point, which need not be a DC solution; the same divider solved by Newton gives 0.5 V
+    write(tmp_path, 'fallback.sp', FALLBACK)
+    session = Session(tmp_path)
+    session.load('fallback.sp')
+    with pytest.raises(SpiceError, match='(?i)transient op started'):
+        session.command('op')
+    write(tmp_path, 'newton.sp', FALLBACK.replace('.option noopiter gminsteps=0 srcsteps=0\n', ''))
+    session.load('newton.sp')
+    session.command('op')
+    assert session.vector('out')[0] == pytest.approx(0.5, rel=1e-9)
