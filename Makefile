@@ -1,10 +1,14 @@
 KIT ?= ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+# the Python that has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python
+LAYOUT = build/gds/meaqf_int2.gds
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists kit test trim signoff deps cells review qtemp crossings clean
+.PHONY: all netlists kit test trim signoff deps cells review qtemp crossings clean layout rules
 
 all: netlists
 
@@ -13,7 +17,7 @@ kit:
 	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "error: kit $(KIT) not found under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: kit $(KIT) has no xschemrc at $(XSCHEMRC)" >&2; exit 1; }
 
-netlists: kit $(NETLISTS) build/netlists/meaqf_biquad.spice
+netlists: kit $(NETLISTS) build/netlists/meaqf_biquad.spice build/lvs/meaqf_int2.spice
 
 # xschem exits 0 on a missing symbol, so the log is checked too
 build/netlists/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sym) | build/netlists
@@ -34,14 +38,41 @@ build/netlists/meaqf_int2.spice: cells/meaqf_int2.sch cells/meaqf_int2.sym $(wil
 build/netlists/meaqf_biquad.spice: spice/meaqf_biquad.spice | build/netlists
 	cp $< $@
 
+# LVS of the drawn second integrator reads it with its three cells in one file
+build/lvs/meaqf_int2.spice: build/netlists/meaqf_int2.spice build/netlists/meaqf_ota.spice \
+		build/netlists/meaqf_cmfb.spice build/netlists/meaqf_ccarray.spice
+	mkdir -p $(@D)
+	cat $^ > $@
+
 build/netlists:
 	mkdir -p $@
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: deps netlists
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rules
+
+# the drawn second integrator. Magic exits 0 after a script error, so its log is read and the GDS must exist.
+# Magic writes rppd without EXTBlock, which extblock.py adds.
+layout: kit $(LAYOUT)
+
+$(LAYOUT): layout/meaqf_int2.tcl layout/extblock.py
+	@rm -f $@
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/meaqf_int2.tcl < /dev/null > magic.log 2>&1
+	@! grep -qi "error" $(@D)/magic.log || { grep -i -B2 "error" $(@D)/magic.log >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# LU.b and the wide-line spaces, measured by the project's own script
+rules: $(LAYOUT)
+	$(PYTHON_EXE) -m meaqf.layout_rules $(LAYOUT) --cell meaqf_int2 > build/gds/rules.txt || { cat build/gds/rules.txt; exit 1; }
+	cat build/gds/rules.txt
+
+doc/layout.png: $(LAYOUT) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $@ --pdk-root $(PDK_ROOT)
 
 trim: deps netlists
 	$(PYTHON) -m meaqf.trim_plot --corner tt --out build/response_tt.png

@@ -1,5 +1,4 @@
 MEAQF CM step on V3
-.include build/netlists/meaqf_int2.spice
 .include build/netlists/meaqf_biquad.spice
 .include benches/fixture_biquad.sp
 * 0.1 uA more into each side of V3 from 2 us on, a 2% imbalance of one OTA's sources against its mirror

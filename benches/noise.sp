@@ -1,5 +1,4 @@
 MEAQF output noise at mid codes
-.include build/netlists/meaqf_int2.spice
 .include build/netlists/meaqf_biquad.spice
 .include benches/fixture_biquad.sp
 .control

@@ -189,14 +189,6 @@ def ccarray():
     sheet.text(-300, 650, "x and y carry no differential signal then, so only the common mode sees the hold devices,")
     sheet.text(-300, 680, "and 420k is far above the 10k under sp and sn")
 
-    loads = [("sp", "5f"), ("sn", "5f"), ("vdd", "2f")]
-    loads += [(f"q{k}", "3f") for k in range(4, -1, -1)]
-    loads += [(f"x{k}", "2f") for k in range(4, -1, -1)]
-    loads += [(f"y{k}", "2f") for k in range(4, -1, -1)]
-    sheet.text(-900, 760, "wire loads")
-    for i, (net, farad) in enumerate(loads):
-        sheet.wire_load(-900 + 90 * i, 840, net, farad)
-
     sheet.write(OUT / "meaqf_ccarray.sch")
     symbol(OUT / "meaqf_ccarray.sym", "meaqf_ccarray",
            [("sp", "inout"), ("sn", "inout"), ("vdd", "inout"), ("vss", "inout")],

@@ -174,58 +174,3 @@ T {the hold devices (about 420k each when on) tie x and y to vss while the bit i
 T {left floating, gate leakage lifts them to a threshold below q and the switch never closes.} -300 620 0 0 0.3 0.3 {}
 T {x and y carry no differential signal then, so only the common mode sees the hold devices,} -300 650 0 0 0.3 0.3 {}
 T {and 420k is far above the 10k under sp and sn} -300 680 0 0 0.3 0.3 {}
-T {wire loads} -900 760 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -900 840 0 0 {name=Cwire_sp model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -900 810 0 1 {name=p141 lab=sp}
-C {devices/lab_pin.sym} -900 870 0 1 {name=p142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -810 840 0 0 {name=Cwire_sn model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -810 810 0 1 {name=p144 lab=sn}
-C {devices/lab_pin.sym} -810 870 0 1 {name=p145 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -720 840 0 0 {name=Cwire_vdd model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -720 810 0 1 {name=p147 lab=vdd}
-C {devices/lab_pin.sym} -720 870 0 1 {name=p148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -630 840 0 0 {name=Cwire_q4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -630 810 0 1 {name=p150 lab=q4}
-C {devices/lab_pin.sym} -630 870 0 1 {name=p151 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -540 840 0 0 {name=Cwire_q3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -540 810 0 1 {name=p153 lab=q3}
-C {devices/lab_pin.sym} -540 870 0 1 {name=p154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -450 840 0 0 {name=Cwire_q2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -450 810 0 1 {name=p156 lab=q2}
-C {devices/lab_pin.sym} -450 870 0 1 {name=p157 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -360 840 0 0 {name=Cwire_q1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -360 810 0 1 {name=p159 lab=q1}
-C {devices/lab_pin.sym} -360 870 0 1 {name=p160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -270 840 0 0 {name=Cwire_q0 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -270 810 0 1 {name=p162 lab=q0}
-C {devices/lab_pin.sym} -270 870 0 1 {name=p163 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -180 840 0 0 {name=Cwire_x4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -180 810 0 1 {name=p165 lab=x4}
-C {devices/lab_pin.sym} -180 870 0 1 {name=p166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -90 840 0 0 {name=Cwire_x3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -90 810 0 1 {name=p168 lab=x3}
-C {devices/lab_pin.sym} -90 870 0 1 {name=p169 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 840 0 0 {name=Cwire_x2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 810 0 1 {name=p171 lab=x2}
-C {devices/lab_pin.sym} 0 870 0 1 {name=p172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 90 840 0 0 {name=Cwire_x1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 90 810 0 1 {name=p174 lab=x1}
-C {devices/lab_pin.sym} 90 870 0 1 {name=p175 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 180 840 0 0 {name=Cwire_x0 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 180 810 0 1 {name=p177 lab=x0}
-C {devices/lab_pin.sym} 180 870 0 1 {name=p178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 270 840 0 0 {name=Cwire_y4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 270 810 0 1 {name=p180 lab=y4}
-C {devices/lab_pin.sym} 270 870 0 1 {name=p181 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 840 0 0 {name=Cwire_y3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 360 810 0 1 {name=p183 lab=y3}
-C {devices/lab_pin.sym} 360 870 0 1 {name=p184 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 840 0 0 {name=Cwire_y2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 450 810 0 1 {name=p186 lab=y2}
-C {devices/lab_pin.sym} 450 870 0 1 {name=p187 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 840 0 0 {name=Cwire_y1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 540 810 0 1 {name=p189 lab=y1}
-C {devices/lab_pin.sym} 540 870 0 1 {name=p190 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 630 840 0 0 {name=Cwire_y0 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 630 810 0 1 {name=p192 lab=y0}
-C {devices/lab_pin.sym} 630 870 0 1 {name=p193 lab=vss}

@@ -22,7 +22,6 @@ T {the sense pairs see the node
 pair by their gates only, so no
 dc load is added to the 11 pf
 nodes} 60 -150 0 0 0.25 0.25 {}
-T {wire loads} 60 200 0 0 0.3 0.3 {}
 N 380 -500 380 -430 {lab=vdd}
 N 380 -400 390 -400 {lab=vdd}
 N 390 -500 390 -400 {lab=vdd}
@@ -94,16 +93,6 @@ N 280 100 440 100 {lab=vss}
 N 440 100 450 100 {lab=vss}
 N 450 100 600 100 {lab=vss}
 N 600 100 610 100 {lab=vss}
-N 100 330 230 330 {lab=vss}
-N 230 330 360 330 {lab=vss}
-N 360 330 490 330 {lab=vss}
-N 490 330 620 330 {lab=vss}
-N 620 330 750 330 {lab=vss}
-N 750 330 880 330 {lab=vss}
-N 880 330 1010 330 {lab=vss}
-N 1010 330 1140 330 {lab=vss}
-N 1140 330 1270 330 {lab=vss}
-N 1270 330 1300 330 {lab=vss}
 C {devices/ipin.sym} 40 -280 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} 40 -240 0 0 {name=p2 lab=outn}
 C {devices/ipin.sym} 40 -200 0 0 {name=p3 lab=vcm}
@@ -149,24 +138,3 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 600 -60 0 0 {name=l10 sig_type=std_logic lab=dr}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rd w=0.5u l=17.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=Cwire_outp model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l11 sig_type=std_logic lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 230 300 0 0 {name=Cwire_outn model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 230 270 0 0 {name=l12 sig_type=std_logic lab=outn}
-C {sg13g2_pr/cap_cpara.sym} 360 300 0 0 {name=Cwire_vcm model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 360 270 0 0 {name=l13 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/cap_cpara.sym} 490 300 0 0 {name=Cwire_cmc model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 490 270 0 0 {name=l14 sig_type=std_logic lab=cmc}
-C {sg13g2_pr/cap_cpara.sym} 620 300 0 0 {name=Cwire_vbp model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l15 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=Cwire_vdd model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 750 270 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 880 300 0 0 {name=Cwire_ta model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 880 270 0 0 {name=l17 sig_type=std_logic lab=ta}
-C {sg13g2_pr/cap_cpara.sym} 1010 300 0 0 {name=Cwire_tb model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1010 270 0 0 {name=l18 sig_type=std_logic lab=tb}
-C {sg13g2_pr/cap_cpara.sym} 1140 300 0 0 {name=Cwire_m model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1140 270 0 0 {name=l19 sig_type=std_logic lab=m}
-C {sg13g2_pr/cap_cpara.sym} 1270 300 0 0 {name=Cwire_dr model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1270 270 0 0 {name=l20 sig_type=std_logic lab=dr}
-C {devices/lab_pin.sym} 1300 330 0 1 {name=l21 sig_type=std_logic lab=vss}

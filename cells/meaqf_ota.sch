@@ -17,7 +17,8 @@ T {mirror, diode side
 cascodes at vbc. the mirror
 runs in weak inversion with
 4.5 kohm rs under each device,
-gm rs about 0.9} 480 -330 0 0 0.25 0.25 {}
+gm rs about 0.9. two fingers
+for the common-centroid quad} 480 -330 0 0 0.25 0.25 {}
 T {level shift
 rlsp, rlsn (about 170 kohm)
 drop dp, dn to the mirror gates.
@@ -39,7 +40,6 @@ T {cm sinks
 nine 1u/2u fingers over 1 kohm, nine times the meaqf_cmfb
 diode, so they can sink more than a whole
 output source and no node pair can latch at vdd} 1600 -830 0 0 0.25 0.25 {}
-T {wire loads} 60 160 0 0 0.3 0.3 {}
 N 40 -540 280 -540 {lab=vbp}
 N 320 -640 320 -570 {lab=vdd}
 N 320 -540 330 -540 {lab=vdd}
@@ -178,21 +178,6 @@ N 1360 60 1640 60 {lab=vss}
 N 1640 60 1650 60 {lab=vss}
 N 1650 60 1830 60 {lab=vss}
 N 1830 60 1840 60 {lab=vss}
-N 100 290 230 290 {lab=vss}
-N 230 290 360 290 {lab=vss}
-N 360 290 490 290 {lab=vss}
-N 490 290 620 290 {lab=vss}
-N 620 290 750 290 {lab=vss}
-N 750 290 880 290 {lab=vss}
-N 880 290 1010 290 {lab=vss}
-N 1010 290 1140 290 {lab=vss}
-N 1140 290 1270 290 {lab=vss}
-N 1270 290 1400 290 {lab=vss}
-N 1400 290 1530 290 {lab=vss}
-N 1530 290 1660 290 {lab=vss}
-N 1660 290 1790 290 {lab=vss}
-N 1790 290 1920 290 {lab=vss}
-N 1920 290 1950 290 {lab=vss}
 N 100 490 230 490 {lab=vss}
 N 230 490 360 490 {lab=vss}
 N 360 490 490 490 {lab=vss}
@@ -242,8 +227,8 @@ as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l6 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=l7 sig_type=std_logic lab=kdp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=Mmdp l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=Mmdp l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 320 -40 0 1 {name=Rdp w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l8 sig_type=std_logic lab=rdp}
@@ -267,8 +252,8 @@ as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l14 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 780 -220 0 1 {name=l15 sig_type=std_logic lab=kdn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 1 {name=Mmdn l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 1 {name=Mmdn l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/rppd.sym} 780 -20 0 1 {name=Rdn w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l16 sig_type=std_logic lab=rdn}
@@ -286,8 +271,8 @@ as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1120 -280 0 0 {name=l20 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1160 -220 0 0 {name=l21 sig_type=std_logic lab=kp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -160 0 0 {name=Mmop l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -160 0 0 {name=Mmop l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1120 -160 0 0 {name=l22 sig_type=std_logic lab=gp}
 C {sg13g2_pr/rppd.sym} 1160 0 0 1 {name=Rsp w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -313,8 +298,8 @@ as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1600 -280 0 0 {name=l30 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1640 -220 0 0 {name=l31 sig_type=std_logic lab=kn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -160 0 0 {name=Mmon l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -160 0 0 {name=Mmon l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1600 -160 0 0 {name=l32 sig_type=std_logic lab=gn}
 C {sg13g2_pr/rppd.sym} 1640 -20 0 0 {name=Rsn w=0.5u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -325,63 +310,4 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} 1880 -160 0 1 {name=l34 sig_type=std_logic lab=cmc}
 C {sg13g2_pr/rppd.sym} 1840 -40 0 0 {name=Rkn w=0.5u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1840 -100 0 1 {name=l35 sig_type=std_logic lab=ksn}
-C {sg13g2_pr/cap_cpara.sym} 100 260 0 0 {name=Cwire_inp model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 100 230 0 0 {name=l36 sig_type=std_logic lab=inp}
-C {sg13g2_pr/cap_cpara.sym} 230 260 0 0 {name=Cwire_inn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 230 230 0 0 {name=l37 sig_type=std_logic lab=inn}
-C {sg13g2_pr/cap_cpara.sym} 360 260 0 0 {name=Cwire_outp model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 360 230 0 0 {name=l38 sig_type=std_logic lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 490 260 0 0 {name=Cwire_outn model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 490 230 0 0 {name=l39 sig_type=std_logic lab=outn}
-C {sg13g2_pr/cap_cpara.sym} 620 260 0 0 {name=Cwire_sp model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l40 sig_type=std_logic lab=sp}
-C {sg13g2_pr/cap_cpara.sym} 750 260 0 0 {name=Cwire_sn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 750 230 0 0 {name=l41 sig_type=std_logic lab=sn}
-C {sg13g2_pr/cap_cpara.sym} 880 260 0 0 {name=Cwire_cmc model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 880 230 0 0 {name=l42 sig_type=std_logic lab=cmc}
-C {sg13g2_pr/cap_cpara.sym} 1010 260 0 0 {name=Cwire_vbp model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1010 230 0 0 {name=l43 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/cap_cpara.sym} 1140 260 0 0 {name=Cwire_vbo model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1140 230 0 0 {name=l44 sig_type=std_logic lab=vbo}
-C {sg13g2_pr/cap_cpara.sym} 1270 260 0 0 {name=Cwire_vbn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1270 230 0 0 {name=l45 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/cap_cpara.sym} 1400 260 0 0 {name=Cwire_vbc model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 230 0 0 {name=l46 sig_type=std_logic lab=vbc}
-C {sg13g2_pr/cap_cpara.sym} 1530 260 0 0 {name=Cwire_vdd model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1530 230 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1660 260 0 0 {name=Cwire_s1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1660 230 0 0 {name=l48 sig_type=std_logic lab=s1}
-C {sg13g2_pr/cap_cpara.sym} 1790 260 0 0 {name=Cwire_s2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1790 230 0 0 {name=l49 sig_type=std_logic lab=s2}
-C {sg13g2_pr/cap_cpara.sym} 1920 260 0 0 {name=Cwire_mid model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1920 230 0 0 {name=l50 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1950 290 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 460 0 0 {name=Cwire_dp model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 100 430 0 0 {name=l52 sig_type=std_logic lab=dp}
-C {sg13g2_pr/cap_cpara.sym} 230 460 0 0 {name=Cwire_dn model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 230 430 0 0 {name=l53 sig_type=std_logic lab=dn}
-C {sg13g2_pr/cap_cpara.sym} 360 460 0 0 {name=Cwire_gp model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 360 430 0 0 {name=l54 sig_type=std_logic lab=gp}
-C {sg13g2_pr/cap_cpara.sym} 490 460 0 0 {name=Cwire_gn model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 490 430 0 0 {name=l55 sig_type=std_logic lab=gn}
-C {sg13g2_pr/cap_cpara.sym} 620 460 0 0 {name=Cwire_kdp model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l56 sig_type=std_logic lab=kdp}
-C {sg13g2_pr/cap_cpara.sym} 750 460 0 0 {name=Cwire_kdn model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 750 430 0 0 {name=l57 sig_type=std_logic lab=kdn}
-C {sg13g2_pr/cap_cpara.sym} 880 460 0 0 {name=Cwire_rdp model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 880 430 0 0 {name=l58 sig_type=std_logic lab=rdp}
-C {sg13g2_pr/cap_cpara.sym} 1010 460 0 0 {name=Cwire_rdn model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1010 430 0 0 {name=l59 sig_type=std_logic lab=rdn}
-C {sg13g2_pr/cap_cpara.sym} 1140 460 0 0 {name=Cwire_kp model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1140 430 0 0 {name=l60 sig_type=std_logic lab=kp}
-C {sg13g2_pr/cap_cpara.sym} 1270 460 0 0 {name=Cwire_kn model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1270 430 0 0 {name=l61 sig_type=std_logic lab=kn}
-C {sg13g2_pr/cap_cpara.sym} 1400 460 0 0 {name=Cwire_qp model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 430 0 0 {name=l62 sig_type=std_logic lab=qp}
-C {sg13g2_pr/cap_cpara.sym} 1530 460 0 0 {name=Cwire_qn model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1530 430 0 0 {name=l63 sig_type=std_logic lab=qn}
-C {sg13g2_pr/cap_cpara.sym} 1660 460 0 0 {name=Cwire_ksp model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1660 430 0 0 {name=l64 sig_type=std_logic lab=ksp}
-C {sg13g2_pr/cap_cpara.sym} 1790 460 0 0 {name=Cwire_ksn model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1790 430 0 0 {name=l65 sig_type=std_logic lab=ksn}
 C {devices/lab_pin.sym} 1820 490 0 1 {name=l66 sig_type=std_logic lab=vss}

@@ -220,3 +220,43 @@ ngspice took the end of a transient start that was no DC solution, and the trim 
 nodeset is now used only at the trim's own 1.2 V and 27 C, and only for small-signal runs, and an ngspice run that
 reaches that transient start now fails (meaqf/spice.py) in place of being measured. The sign-off on two cores then
 took 46 min 3 s (runs/signoff.md).
+
+Layout: finger widths of the first cut
+--------------------------------------
+The first layout of meaqf_int2 passed DRC and LVS, but the CM loop of the block alone had 52.2 degrees of margin at
+tt (bench int2_cmfb, extracted) against 65.6 on the schematic. LVS compares only the total width of merged fingers,
+and several devices had been drawn with other fingers than the schematic's (Mtp 6 of 10 um for 15 of 4 um, Mkp 2 of
+4.5 um for 9 of 1 um, Mm and Mk 2 wide fingers for 7 and 6 of 1 um), which moves Vth and gm through the narrow-width
+effect. With every wiring capacitance scaled to a thousandth the margin was still only 58.5 degrees. The wiring cost
+the rest: the CMFB's diode and mirror sat at the two ends of the NMOS row, and cmc and the CMFB's mirror gate carried
+58 fF and 55 fF. Every device is now drawn with the schematic's finger count and width, the CMFB's devices sit in one
+row beside the CM sinks, and cmc and the mirror gate carry 24 fF and 19 fF. The margin is 64.0 degrees at tt and
+61.7 at ff_hot (int2_cmfb, extracted). The four output-mirror devices became two fingers of 5 um in the schematic
+too, since a common-centroid quad needs two fingers per device.
+
+Layout: LU.b between long fingers
+---------------------------------
+With the CM sinks drawn without guard rings (22 um of 1 um fingers each), a part of Mkn lay 23.5 um from the nearest
+substrate tie. The kit's DRC deck passed it, because its LU.b check only flags an N+ shape that no grown tie touches
+at all. The project's own measurement (meaqf/layout_rules.py) found it. A tie strip now runs along the two sinks, and
+the largest distance is 15.8 um.
+
+Layout: operating point of the block alone
+------------------------------------------
+The int2_cmfb bench on the extracted netlist reached ngspice's transient start at four corners of five, because
+gmin stepping failed from the nodeset. Direct Newton converges from the same nodeset within 1000 iterations, so the
+fixture sets itl1 to 1000. The bench still fails wherever the transient start is reached.
+
+Layout: two wide lines side by side
+-----------------------------------
+The first form of the wide-line space measurement checked the layer against its own wide lines with KLayout's
+separation check, which reports nothing between two polygons that both lie in the two regions. Two wide lines 0.2 um
+apart gave no figure. The space check now runs on the whole layer and keeps the pairs with an edge on a wide line,
+and a test with two wide lines on each side of the limit covers it.
+
+Wire loads of the drawn cells
+-----------------------------
+LVS refuses ideal elements, so meaqf_ota, meaqf_cmfb, meaqf_ccarray and meaqf_int2 lost their estimated wire loads.
+meaqf_ota and meaqf_cmfb also serve Gm1, Gm4 and the CMFB of V1, which stay schematics. Their port loads moved into
+meaqf_biquad at the nets that they load. The inner nodes' estimates (39 fF over 17 nodes of the OTA) are not carried,
+and the extracted meaqf_int2 shows the real figures of a drawn OTA (doc/layout.rst).

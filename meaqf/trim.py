@@ -8,7 +8,7 @@ from meaqf.search import EndError, search
 from meaqf.spice import Session
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = ('build/netlists/meaqf_int2.spice', 'build/netlists/meaqf_biquad.spice')
+NETLISTS = ('build/netlists/meaqf_biquad.spice',)
 FIXTURE = 'benches/fixture_biquad.sp'
 
 TRIM_VDD = 1.2

@@ -39,4 +39,25 @@ xwv vcm vss cparasitic c=20f
 xwo vbo vss cparasitic c=30f
 xwn vbn vss cparasitic c=30f
 xwc vbc vss cparasitic c=30f
+
+* port loads of gm1, gm4 and cmfb1, which stay schematics: their cells' own estimates, moved here once the
+* drawn second integrator took those cells' wire loads away. The inner nodes' few fF are not carried.
+xlo1n outn vss cparasitic c=4f
+xlo1p outp vss cparasitic c=4f
+xl1p v1p vss cparasitic c=12f
+xl1n v1n vss cparasitic c=12f
+xl3p v3p vss cparasitic c=5f
+xl3n v3n vss cparasitic c=5f
+xls1p s1p vss cparasitic c=4f
+xls1n s1n vss cparasitic c=4f
+xls4p s4p vss cparasitic c=4f
+xls4n s4n vss cparasitic c=4f
+xlc1 cmc1 vss cparasitic c=8f
+xlc3 cmc3 vss cparasitic c=4f
+xlb ibias vss cparasitic c=15f
+xlo vbo vss cparasitic c=12f
+xln vbn vss cparasitic c=8f
+xlc vbc vss cparasitic c=10f
+xlv vcm vss cparasitic c=3f
+xld vdd vss cparasitic c=15f
 .ends meaqf_biquad

@@ -6,6 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+# the cells of the drawn second integrator carry no wire loads, since LVS refuses ideal elements
+DRAWN = {'meaqf_ota', 'meaqf_cmfb', 'meaqf_ccarray', 'meaqf_int2'}
 LEAVES = ['meaqf_bias', 'meaqf_vcm', 'meaqf_ota', 'meaqf_ota_damp', 'meaqf_cmfb', 'meaqf_cmfb3', 'meaqf_ccarray',
           'meaqf_capbank']
 
@@ -30,4 +32,4 @@ def test_netlist_rules(cell):
                 assert re.search(rf'\b{name}=[0-9.]+[pu]\b', line), line
         if re.search(r'\bm=', line):
             assert re.search(r'\bm=1\b', line), line
-    assert 'cparasitic' in text
+    assert ('cparasitic' in text) != (cell in DRAWN)
