@@ -106,7 +106,8 @@ doc/q_temperature.png: runs/q_temperature.md meaqf/qtemp_plot.py
 crossings: deps netlists
 	$(PYTHON) -m meaqf.review_runs crossings runs/crossings.md --build build/crossings
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/meaqf_int2.toml
 	signoff run signoff/meaqf.toml
 
 clean:

@@ -234,6 +234,17 @@ row beside the CM sinks, and cmc and the mirror gate carry 24 fF and 19 fF. The 
 61.7 at ff_hot (int2_cmfb, extracted). The four output-mirror devices became two fingers of 5 um in the schematic
 too, since a common-centroid quad needs two fingers per device.
 
+Layout: Q at the slow hot corner
+--------------------------------
+With the first complete layout the filter's Q after trim rose at ss_hot from 39.3 on the schematic to 40.9, and the
+gain at f0 there from 1.75 dB to 2.07 dB, past the 2 dB of the gain row (trim bench, extracted). Scaling groups of
+the extracted capacitors by a thousandth at ss_hot found the cause in the OTA's mirror path: gp and gn, which lie
+behind the 336 kOhm level shifts, carried 17.8 fF to vss (worth 1.3 of Q), dp and dn 10.3 fF (0.8), and dp was
+coupled to s1 by 12.6 fF (0.5). The trim cancels that lag at 1.2 V and 27 C, but not its drift. The sinks Mgp and
+Mgn now sit beside the mirror quad with the level-shift chains ending straight above them, and dp and dn no longer
+run beside their own source tracks. gp and gn carry 13 fF to vss and dp and dn 6 fF. Q at ss_hot is 39.1 and the gain
+1.67 dB (trim bench, extracted, all corners run).
+
 Layout: LU.b between long fingers
 ---------------------------------
 With the CM sinks drawn without guard rings (22 um of 1 um fingers each), a part of Mkn lay 23.5 um from the nearest

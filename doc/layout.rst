@@ -18,14 +18,15 @@ edge. The amplifier's vdd rail runs along its top edge. The amplifier is drawn i
 ====================  ===========================================================================================
 Row                   Devices, left to right
 ====================  ===========================================================================================
-NMOS                  Mgp, Mcdp, Mcop, the mirror quad, Mcon, Mcdn, Mgn
+NMOS                  Mcop, Mcdp, Mgp, the mirror quad, Mgn, Mcdn, Mcon
 CM loop               Rkp and Rkn, Mkp, Mkn, Md, Mra, Mrb, Mk, Msa, Msb, Mm, Mta, Mtb
-resistors             Rlsp (15 stripes), Rdp, Rsp, Rsn, Rdn, the degeneration block, Rd, Rlsn (15 stripes)
+resistors             Rlsp (15 stripes), Rdp, Rsp, Rsn, Rdn, the degeneration block, Rlsn (15 stripes), Rd
 PMOS                  Mqop, Mtp, the input pair, Mtn, Mqon
 output sources        Mpop and Mpon, split into four and three fingers and crossed between two rows
 ====================  ===========================================================================================
 
-Each device keeps the schematic's finger count and finger width. Every net has its own Metal3 track in the channels
+Each device keeps the schematic's finger count and finger width. The level-shift chains end straight above the
+sinks Mgp and Mgn, which sit beside the mirror quad, so that gp and gn, which lie behind 336 kOhm, stay short. Every net has its own Metal3 track in the channels
 between the rows, fed by Metal2 drops, and nets that use two channels are joined by Metal4. The Cc array uses
 Metal3 to TopMetal2 and the amplifier Metal1 to Metal4.
 
@@ -101,17 +102,19 @@ wide-line spacing, smallest margin                        0.15 um     Metal5 pla
 Wiring capacitance
 ------------------
 The figures are the sums of the capacitors on each net of the extracted netlist (``signoff extract
-signoff/meaqf_int2.toml meaqf_int2``, capacitance only), to every other net. The total is 2628 fF.
+signoff/meaqf_int2.toml meaqf_int2``, capacitance only), to every other net. The total is 2605 fF.
 
 ==================  ===========  ==========  ==================================================================
 Net                 Total (fF)   To vss      Note
 ==================  ===========  ==========  ==================================================================
 inp, inn            18.7, 17.7   3.3, 4.1    2.9 fF between them
-outp, outn          51.8, 47.6   16.3, 17.0  outp crosses the amplifier to reach the channel
-sp, sn              345, 340     83, 76      129 fF between them, which adds 4% to the 3.08 pF fixed part
-cmc                 24.2         14.1        the gates of the 1 um sink fingers take about 15 fF of it
-m (CMFB mirror)     19.4         11.5
-s1, s2              54.5, 50.3   9.3, 9.6
+outp, outn          52.6, 43.5   16.6, 15.9  outp crosses the amplifier to reach the channel
+sp, sn              342, 337     82, 77      127 fF between them, which adds 4% to the 3.08 pF fixed part
+cmc                 24.1         14.1        the gates of the 1 um sink fingers take about 15 fF of it
+m (CMFB mirror)     19.5         11.5
+gp, gn              19.4, 20.5   13.1, 12.4  behind the 336 kOhm level shift, so every fF adds lag
+dp, dn              27.2, 25.2   6.0, 5.2    10 fF of each to s1 or s2, mostly inside the input pair
+s1, s2              52.1, 52.4   11.2, 10.0
 x4, y4              292, 291     68, 69      the largest bit's bottom plates
 vbo                 315          20          runs over the 16 um gates of the output sources
 ==================  ===========  ==========  ==================================================================

@@ -175,7 +175,6 @@ proc amp::devices {} {
     # cmfb devices, diode gates taken across their own fingers
     # their nmos sit at the top of the row to shorten the cmc and m drops
     set lift 4.55
-    set dx $x
     fet 1 Md sg13_lv_nmos 1 2 1 {dr cmc} cmc "" 0 1 1.2 -1 1
     fet 1 Mra sg13_lv_pmos 4 1 1 {cmc ta} vcm vdd 0 1 2.0
     fet 1 Mrb sg13_lv_pmos 4 1 1 {cmc tb} vcm vdd 0 1 2.0
@@ -191,30 +190,34 @@ proc amp::devices {} {
     fet 1 Mtb sg13_lv_pmos 4 2 1 {tb vdd} vbp vdd 0 1 2.0
 
     # nmos row, gates down, mirror centred under the cm sinks
+    # the level shift sinks face down as well, so gp and gn stay in the bottom channel
     set x 17.5
-    fet 0 Mgp sg13_lv_nmos 4 4 2 {gp vss gp} vbn "" 0 1
-    fet 0 Mcdp sg13_lv_nmos 10 2 4 {dp kdp dp kdp dp} vbc "" 0 1
     fet 0 Mcop sg13_lv_nmos 10 2 4 {outp kp outp kp outp} vbc "" 0 1
+    fet 0 Mcdp sg13_lv_nmos 10 2 4 {kdp dp kdp dp kdp} vbc "" 0 1
+    lassign [fet 0 Mgp sg13_lv_nmos 4 4 2 {vss gp vss} vbn "" 0 0 1.2 -1 1] left right
+    set gpx [/ [+ $left $right] 2.0]
 
     # current mirrors, common centroid a b c d d c b a with dummies
     fet 0 Mmirror sg13_lv_nmos 5 2 10 \
         {vss vss rdp kdp kp sp sn kn kdn rdn rdn kdn kn sn sp kp kdp rdp vss vss} \
         {vss gp gp gn gn gn gn gp gp vss} "" 1 1
+    lassign [fet 0 Mgn sg13_lv_nmos 4 4 2 {vss gn vss} vbn "" 0 0 1.2 0 1] left right
+    set gnx [/ [+ $left $right] 2.0]
+    fet 0 Mcdn sg13_lv_nmos 10 2 4 {kdn dn kdn dn kdn} vbc "" 0 1
     fet 0 Mcon sg13_lv_nmos 10 2 4 {outn kn outn kn outn} vbc "" 0 1
-    fet 0 Mcdn sg13_lv_nmos 10 2 4 {dn kdn dn kdn dn} vbc "" 0 1
-    fet 0 Mgn sg13_lv_nmos 4 4 2 {gn vss gn} vbn "" 0 1
 
     # resistors, level shifts as 15 series stripes of 22.43 um
-    set x 20.0
-    res 2 Rlsp 22.43 [concat dp [lrepeat 14 ""]] [concat [lrepeat 14 ""] gp] [chain 15 bot]
+    # their gp and gn ends sit straight above the sink drains
+    set x [- $gpx 1.27]
+    res 2 Rlsp 22.43 [concat [lrepeat 14 ""] dp] [concat gp [lrepeat 14 ""]] [chain 15 top]
     res 2 Rsink 8.7 {vss vss vss vss} {rdp sp sn rdn} {}
 
     # degeneration under the input pair, r1a r2a r2b r1b with dummies
     set x 79.8
     res 2 Rdeg 22.1 {vss s1 mid s2 mid vss} {vss r1j "" "" r1j vss} {2 bot}
-    set x [- $dx 0.2]
-    res 2 Rd 17.3 vss dr {}
+    set x [- $gnx 1.27]
     res 2 Rlsn 22.43 [concat [lrepeat 14 ""] dn] [concat gn [lrepeat 14 ""]] [chain 15 top]
+    res 2 Rd 17.3 vss dr {}
 
     # pmos row, input pair in four wells a b b a
     set x 3.5
@@ -298,6 +301,14 @@ proc amp::route {} {
         }
     }
 
+    # gp and gn take the top of the bottom channel, away from the rail and next to the gates
+    # spare tracks keep the bias and right-edge ports where they were
+    set tracks(0) [list "" "" vbc "" vbn gn gp]
+    set tracks(1) [linsert [lsearch -all -inline -not -regexp $tracks(1) {^g[pn]$}] 2 "" ""]
+
+    # dp and dn each lie beside the other side's source, clear of vss
+    set tracks(3) [concat {vss mid dn s1 s2 dp} [lsearch -all -inline -not -regexp $tracks(3) {^(vss|mid|dn|s1|s2|dp)$}]]
+
     # row heights from the placed cells
     for {set r 0} {$r < $rows} {incr r} { set height($r) 0 }
     set xmax 0
@@ -310,6 +321,9 @@ proc amp::route {} {
     for {set c 0} {$c <= $rows} {incr c} {
         set base($c) [+ $y $margin]
         set y [expr {$y + 2 * $margin + max(0, [llength $tracks($c)] - 1) * $pitch}]
+
+        # the bottom channel holds one track more at the same height, so gp runs 0.2 um under the nmos row
+        if {$c == 0} { set y [- $y $pitch] }
         if {$c < $rows} { set rowy($c) $y; set y [+ $y $height($c)] }
     }
     set top [+ $y $rail]
@@ -353,6 +367,9 @@ proc amp::route {} {
 
     # links between channels, each near the middle of its net
     set links {}
+
+    # other links keep clear of the high impedance mirror nets to avoid coupling into them
+    set quiet {gp gn dp dn}
     foreach key [array names span] {
         lassign [split $key ,] c net
         lappend chans($net) $c
@@ -370,18 +387,25 @@ proc amp::route {} {
         set y1 [min {*}$ys]
         set y2 [max {*}$ys]
         set lx [g [expr {([min {*}$xs] + [max {*}$xs]) / 2.0}]]
+
+        # level shift nets drop straight from their resistor end to keep gp and gn short
+        foreach p $pins {
+            lassign $p row dir px py pnet
+            if {$pnet eq $net && $row == 2 && $net in {gp gn dp dn}} { set lx $px }
+        }
         set step 0.9
         while {1} {
             set clash 0
             foreach l $links {
-                lassign $l ox oy1 oy2
-                if {abs($ox - $lx) < 0.9 && $oy1 <= $y2 + 0.5 && $y1 <= $oy2 + 0.5} { set clash 1 }
+                lassign $l ox oy1 oy2 onet
+                set keep [expr {$net in $quiet || $onet in $quiet ? 3.0 : 0.9}]
+                if {abs($ox - $lx) < $keep && $oy1 <= $y2 + 0.5 && $y1 <= $oy2 + 0.5} { set clash 1 }
             }
             if {!$clash} break
             set lx [g [+ $lx $step]]
             set step [expr {$step > 0 ? -$step - 0.9 : -$step + 0.9}]
         }
-        lappend links [list $lx $y1 $y2]
+        lappend links [list $lx $y1 $y2 $net]
         rect [- $lx 0.16] [- $y1 0.16] [+ $lx 0.16] [+ $y2 0.16] metal4
         foreach c $chans($net) {
             lappend span($c,$net) $lx

@@ -32,7 +32,7 @@ process.
 | meaqf_capbank | f0 bank: 170 fixed and 255 switched units of 41 fF per side by design (7.05 to 17.4 pF at tt on the schematic, capbank_range) |
 | meaqf_bias | vbp (the ibias diode), vbo for the output sources, vbn for the level-shift sinks, vbc from a cascode replica |
 | meaqf_vcm | vcm at the centre of the CM window, from replicas of both edges |
-| meaqf_int2 | the second integrator: meaqf_ota, meaqf_cmfb, meaqf_ccarray |
+| meaqf_int2 | the second integrator: meaqf_ota, meaqf_cmfb, meaqf_ccarray, drawn in Magic (doc/layout.rst), 357.95 um by 219.45 um |
 | meaqf_biquad | the filter, hand-written SPICE in spice/, with the R5 pair |
 
 ## Pins
@@ -84,13 +84,27 @@ schematic), which shows the Cc lead tracking the lags that it cancels.
 
 The plot is written by `make trim` (build/response_tt.png), from the schematic at tt.
 
+## Layout
+
+meaqf_int2 is drawn by layout/meaqf_int2.tcl on the kit's device generators: the amplifier on the left, the Cc
+array of 72 units in one common-centroid array with a ring of dummy units on the right. The input pair, the mirror
+quad and the degeneration halves are in common centroid or interdigitated with dummies, and every N+ area lies
+within 15.8 um of a substrate tie (LU.b, `make rules`). It passes the kit's DRC deck and LVS, and the filter's
+sign-off simulates its extracted netlist (capacitance only, 2.60 pF of wiring in all). doc/layout.rst gives the
+floorplan, the matching, the wiring capacitance per net and the rule figures.
+
+![Layout of meaqf_int2](doc/layout.png)
+
 ## Tools
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its shared library at
-/usr/local/lib/libngspice.so, xschem, GNU make, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`,
-the sign-off tool of this workplace. `signoff run signoff/meaqf.toml` judges the filter on transistors at five corners
-of process, supply and temperature. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until then the
-open items stand in signoff/pending, which CI prints.
+/usr/local/lib/libngspice.so, xschem, Magic, Netgen, GNU make, Python 3.11 with numpy, scipy, matplotlib and pytest,
+a Python with KLayout's module (`PYTHON_EXE`, /opt/eda/bin/python by default), and `signoff`, the sign-off tool of
+this workplace. `signoff run signoff/meaqf_int2.toml` judges the drawn meaqf_int2 (DRC in the kit's KLayout deck,
+LVS, extraction and the CM loop of the block alone), and `signoff run signoff/meaqf.toml` judges the filter on
+transistors at five corners of process, supply and temperature, with the extracted meaqf_int2 in place of its
+schematic. The last line of each is the verdict, and only SIGNOFF PASS is signed off. Until then the open items
+stand in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -98,10 +112,11 @@ On a fresh machine, from the top of the repository:
 
 ```
 make trim    # installs the Python packages, netlists the cells, trims at tt and writes build/response_tt.png
-make test    # installs the Python packages, netlists the cells and runs the tests
+make test    # installs the Python packages, netlists the cells, draws meaqf_int2, runs the tests and the rule figures
 ```
 
-`make signoff` runs the sign-off and `make review` repeats the runs of the design review into runs/. Two targets run
+`make layout` draws meaqf_int2 into build/gds/meaqf_int2.gds, `make rules` measures LU.b and the wide-line spaces on
+it (meaqf/layout_rules.py), and `make doc/layout.png` writes the plot of the layout. `make signoff` runs the sign-off and `make review` repeats the runs of the design review into runs/. Two targets run
 what CI does not: `make qtemp` trims tt, ss and ff once at 1.2 V and 27 C and holds the codes from 0 C to 70 C at
 1.08, 1.2 and 1.32 V (runs/q_temperature.md, doc/q_temperature.png), and `make crossings` runs the shortest block
 benches and the trim at the crossings of process, passives, supply and temperature (runs/crossings.md). Both go
@@ -114,6 +129,6 @@ test checks that the script reproduces them.
 ## Documents
 
 doc/design_review.rst holds the findings of the design reviews and what covers them, doc/budget.rst the plan's
-budgets against the blocks (supply, noise, CM window, Q terms, level), and doc/design_notes.rst each design failure
-met so far with its cause and fix. runs/ holds the recorded runs: the sign-off, the review benches, the Q sweep, the
+budgets against the blocks (supply, noise, CM window, Q terms, level), doc/layout.rst the layout of meaqf_int2, and
+doc/design_notes.rst each design failure met so far with its cause and fix. runs/ holds the recorded runs: the sign-off, the review benches, the Q sweep, the
 crossings, and the attempts on the level row.
