@@ -271,3 +271,17 @@ LVS refuses ideal elements, so meaqf_ota, meaqf_cmfb, meaqf_ccarray and meaqf_in
 meaqf_ota and meaqf_cmfb also serve Gm1, Gm4 and the CMFB of V1, which stay schematics. Their port loads moved into
 meaqf_biquad at the nets that they load. The inner nodes' estimates (39 fF over 17 nodes of the OTA) are not carried,
 and the extracted meaqf_int2 shows the real figures of a drawn OTA (doc/layout.rst).
+
+Bench: the schematic fault after the layout
+-------------------------------------------
+The fault cc_on_diode_side moves Cc to the diode side in the schematic of meaqf_ota. Once the filter simulated the
+extracted meaqf_int2, the patch no longer reached the second integrator, function_tt stayed met, and the sign-off
+failed on the uncaught fault (runs/signoff.md). The miss is listed in signoff/pending, and the same patch is a fault
+of signoff/meaqf_int2.toml, where LVS catches the schematic that no longer matches the drawn block.
+
+Bench: the sign-off on the extracted netlist took 81 minutes
+------------------------------------------------------------
+With the extracted meaqf_int2, `.ci/run` on two cores took 80 min 54 s against 46 min on the schematic. The
+extracted netlist carries each finger as its own device (about 270 MOSFETs against about 60 schematic lines) and 720
+capacitors, and every trim, thd, thd480 and function run simulates the whole filter with it. The time is listed in
+signoff/pending.

@@ -49,32 +49,54 @@ process.
 
 ## Results
 
-Figures from the schematic netlists in the sign-off run recorded in runs/signoff.md (`.ci/run`, five corners of
-process, supply and temperature, ten mismatch samples at tt). A row is met where every corner run meets it.
-Everything unmet stands in signoff/pending with its reason.
+Each cell gives the schematic figure, then the figure with the extracted meaqf_int2 in place of its schematic (the
+other cells stay schematics). The runs are listed in runs/signoff.md: the schematic run and the extracted trim rows
+are on the circuit and layout of commit 318e97a, and the other extracted rows come from the same benches on the layout
+of commit bafb7b2, whose amplifier differed only in the routes of gp, gn, dp and dn. The tables are written by
+`python3 -m meaqf.views` from runs/values_*.csv. A row is met where every corner meets it. Everything unmet stands
+in signoff/pending with its reason.
 
-| Row | Limit | tt | Worst, where | View | Status |
+Trim rows (limits: f0 445.9 to 464.1 kHz, Q 30 to 41, gain -2 to 2 dB; q_drift holds the tt codes over 0 C to 70 C
+and 1.08 V to 1.32 V and shows the largest Q):
+
+| Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| f0 after trim | 445.9 to 464.1 kHz | 455.4 kHz | 460.9 kHz, ff_cold | schematic | met |
-| Q after trim | 30 to 41 | 34.2 | 31.9 at ff_cold, 38.7 at ss_hot | schematic | met |
-| Q after trim, 10 mismatch samples | 30 to 41 | 33.9 to 35.6 | 33.9, sample 3 | schematic | met |
-| Q after trim held over 0 C to 70 C, 1.08 V to 1.32 V | 30 to 41 | 31.5 to 38.7 | 31.5 at 0 C, 1.32 V | schematic | met (project's row) |
-| gain at f0 after trim | -2 to 2 dB | +0.51 dB | +1.61 dB, ss_hot | schematic | met |
-| THD, 300 mVpp at f0 | at most 1% | 0.118% | 0.179%, ff_cold | schematic | met |
-| gain at f0, 300 mVpp | -2 to 2 dB | -0.99 dB | -2.21 dB, ff_cold | schematic | unmet at ff_cold (project's row, listed) |
-| shift of f0, 300 mVpp | -2% to 2% | -1.02% | -1.39%, ff_cold | schematic | met (project's row) |
-| THD, 480 mVpp (stretch) | at most 1% | 0.363% | 0.363%, tt; none at ff_cold | schematic | stretch, listed at ff_cold |
-| output noise, 100 kHz to 1 MHz | at most 1 mVrms | 0.798 mVrms | 0.798 mVrms, tt | schematic | met |
-| CMFB phase margin, worst loop | at least 55 deg | 67.0 deg | 64.6 deg, ff_hot | schematic | met |
-| supply at 1.2 V, 27 C | at most 120 uA | 112.7 uA | 114.7 uA, ff | schematic | met |
-| rejection, typical corner | at least 17 dB | 23.7 dB | 23.7 dB | schematic | met |
-| rejection, every corner | at least 17 dB | 23.7 dB | 22.7 dB, ff_hot | schematic | met |
-| CM settling after power-up | at most 100 us | 25.3 us | 31.6 us, ss_cold | schematic | met |
-| DC point against the end of the start | at most 5 mV | 0.0002 mV | 0.0014 mV, ff_hot | schematic | met (project's row) |
-| model rows (Q agreement, f0 trim range and step) | | none | | model | not built |
+| f0 | 456.6 / 456 | 458.3 / 458 | 451.6 / 451.3 | 452.2 / 452.8 | 460.7 / 461.1 |
+| q | 34.63 / 34.39 | 35.41 / 35.01 | 39.33 / 39.12 | 36.07 / 36.17 | 32.16 / 32 |
+| gain | 0.6268 / 0.5364 | 0.8039 / 0.6738 | 1.75 / 1.674 | 1.006 / 0.9881 | 0.03598 / -0.03982 |
+| q_drift | 39.05 / 39.01 | - / - | - / - | - / - | - / - |
+
+Other rows (limits: q_mismatch 30 to 41, thd at most 1%, noise at most 1 mVrms, cmfb_pm at least 55 deg, idd at
+most 120 uA, function at least 17 dB, powerup at most 100 us, level_gain -2 to 2 dB, level_f0 -2% to 2%, op_dc at
+most 5 mV):
+
+| Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| q_mismatch | 34.23 / 33.93 | - / - | - / - | - / - | - / - |
+| thd | 0.1219 / 0.1229 | 0.1161 / 0.1178 | 0.06163 / 0.06721 | 0.1172 / 0.1161 | 0.1805 / 0.1769 |
+| noise | 0.7881 / 0.772 | 0.6647 / 0.6514 | 0.7634 / 0.7502 | 0.596 / 0.7961 | 0.6892 / 0.6711 |
+| cmfb_pm | 66.97 / 66.16 | 67.23 / 66.61 | 65.05 / 64.37 | 64.62 / 63.61 | 67.56 / 66.62 |
+| idd | 112.7 / 112.7 | 110.5 / 110.5 | 110.5 / 110.5 | 114.7 / 114.7 | 114.7 / 114.7 |
+| function_tt | 24.12 / 24.11 | - / - | - / - | - / - | - / - |
+| function | 24.12 / 24.11 | 24.77 / 24.93 | 22.95 / 22.94 | 22.54 / 22.83 | 24.29 / 24.19 |
+| powerup | 25.23 / 25.4 | 31.29 / 31.54 | 30.58 / 30.81 | 22.73 / 22.85 | 21.98 / 22.09 |
+| level_gain | -0.935 / -0.7812 | -0.8014 / -0.6486 | 0.8114 / 1.017 | -0.6043 / -0.6035 | -2.194 / -2.246 |
+| level_f0 | -1.024 / -1.028 | -1.013 / -1.017 | -0.6421 / -0.667 | -0.985 / -0.9884 | -1.405 / -1.412 |
+| op_dc | 0.0001533 / 0.0002277 | 0.000567 / 0.0008303 | 0.0006181 / 0.0008629 | 0.00141 / 0.002161 | 0.0004027 / 0.0006103 |
+
+Every row met on the schematic is met with the extracted meaqf_int2. level_gain is unmet at ff_cold in both views
+(-2.19 and -2.25 dB) and stays pending. The CM loop of meaqf_int2 alone, loaded with the C2 bank at the mid f0 code
+and the next stage's inputs, has 61.7 deg of margin at ff_hot and 64.0 deg at tt on the extracted netlist
+(int2_cmfb, at least 55 deg).
+
+Two figures move by more than a tenth of their window. The noise at ff_hot rises from 0.596 to 0.796 mVrms. The
+noise bench runs at the mid codes, where Q at ff_hot is the highest of the corners (42.6 on the schematic), and the
+extra lag of the extracted OTA raises it further, which most likely explains the rise, though no run has separated
+it. level_gain at ss_hot rises from 0.81 to 1.02 dB, with the higher Q of that layout at ss_hot. The first complete
+layout raised Q at ss_hot to 40.9 and the gain to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst).
 
 The untrimmed Q at mid codes runs from 20.8 (ss_cold) to 42.6 (ff_hot), and the untrimmed f0 from 400.6 kHz to
-571.4 kHz (trim bench, same run). Held at its trimmed codes, Q stays between 31.1 and 38.9 and f0 between 448.9 and
+571.4 kHz (trim bench of the schematic sign-off run of commit e0d9a13). Held at its trimmed codes, Q stays between 31.1 and 38.9 and f0 between 448.9 and
 460.9 kHz from 0 C to 70 C at 1.08, 1.2 and 1.32 V for tt, ss and ff (`make qtemp`, runs/q_temperature.md, from the
 schematic), which shows the Cc lead tracking the lags that it cancels.
 
