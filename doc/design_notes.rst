@@ -274,14 +274,18 @@ and the extracted meaqf_int2 shows the real figures of a drawn OTA (doc/layout.r
 
 Bench: the schematic fault after the layout
 -------------------------------------------
-The fault cc_on_diode_side moves Cc to the diode side in the schematic of meaqf_ota. Once the filter simulated the
+The fault cc_on_diode_side moved Cc to the diode side in the schematic of meaqf_ota. Once the filter simulated the
 extracted meaqf_int2, the patch no longer reached the second integrator, function_tt stayed met, and the sign-off
-failed on the uncaught fault (runs/signoff.md). The miss is listed in signoff/pending, and the same patch is a fault
-of signoff/meaqf_int2.toml, where LVS catches the schematic that no longer matches the drawn block.
+failed on the uncaught fault (runs/signoff.md). A slip in a drawn block is in its schematic and its layout alike, so
+the patch now makes it in both: in the layout script the mirror's diode-side sources and their Rs take the names sp
+and sn, and the output side's take rdp and rdn. The patched layout still passes DRC and LVS against the patched
+schematic, and `signoff sim signoff/meaqf.toml function --corner tt` on the patched copy gave trim_failed = 1 and a
+rejection of -37.2 dB against at least 17. The schematic-only slip stays a fault of signoff/meaqf_int2.toml
+(cc_on_diode_side_schematic), where LVS catches the schematic that no longer matches the drawn block.
 
 Bench: the sign-off on the extracted netlist took 81 minutes
 ------------------------------------------------------------
 With the extracted meaqf_int2, `.ci/run` on two cores took 80 min 54 s against 46 min on the schematic. The
-extracted netlist carries each finger as its own device (about 270 MOSFETs against about 60 schematic lines) and 720
-capacitors, and every trim, thd, thd480 and function run simulates the whole filter with it. The time is listed in
+extracted netlist carries each finger as its own device (167 MOSFETs and 43 rppd stripes against 44 and
+11 in the schematic) and 699 capacitors, and every trim, thd, thd480 and function run simulates the whole filter with it. The time is listed in
 signoff/pending.

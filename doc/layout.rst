@@ -89,7 +89,9 @@ tie touches at all, and passes a long finger whose far end lies beyond 20 um.
 Rule figures
 ------------
 ``make rules`` measures two of the kit's rules on the GDS. The figures below are from ``build/gds/rules.txt`` of the
-drawn layout.
+layout of commit 318e97a. The script was later folded into one set of drawing helpers, and the stubs that join the
+two cells are now read from the cells. The GDS that it writes is the same: a KLayout XOR of the two GDS, layer by
+layer, was empty, and the 746 labels agree.
 
 ========================================================  ==========  =============================================
 Figure                                                    Value       Where
@@ -102,7 +104,7 @@ wide-line spacing, smallest margin                        0.15 um     Metal5 pla
 Wiring capacitance
 ------------------
 The figures are the sums of the capacitors on each net of the extracted netlist (``signoff extract
-signoff/meaqf_int2.toml meaqf_int2``, capacitance only), to every other net. The total is 2605 fF.
+signoff/meaqf_int2.toml meaqf_int2``, capacitance only, on the layout of commit 318e97a), to every other net. The total is 2605 fF.
 
 ==================  ===========  ==========  ==================================================================
 Net                 Total (fF)   To vss      Note

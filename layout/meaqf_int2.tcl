@@ -1,8 +1,21 @@
+# the drawing helpers of all three parts: coordinates in um, on the 5 nm grid
+namespace eval draw {}
+
+proc draw::snap {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
 namespace eval amp {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
     variable pins {}
     variable devices {}
     variable shapes {}
+    # the Metal3 stub of each port at the cell's edge, net to its y span, for the level above
+    variable stubs {}
     variable x 0
     variable rail 3.0
     variable pitch 0.8
@@ -11,14 +24,7 @@ namespace eval amp {
     variable lift 0
 }
 
-proc amp::g {v} { return [expr {round($v * 200) / 200.0}] }
-
-proc amp::rect {x1 y1 x2 y2 layer} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-
-proc amp::via {x y layer {h 0.16}} { rect [- $x $h] [- $y $h] [+ $x $h] [+ $y $h] $layer }
+proc amp::via {x y layer {h 0.16}} { rect $layer [- $x $h] [- $y $h] [+ $x $h] [+ $y $h] }
 
 # shapes inside a row, drawn once the row has its final height
 proc amp::local {row x1 y1 x2 y2 layer} {
@@ -28,7 +34,7 @@ proc amp::local {row x1 y1 x2 y2 layer} {
 
 proc amp::pin {row dir x y net} {
     variable pins
-    if {$net ne ""} { lappend pins [list $row $dir [g $x] $y $net] }
+    if {$net ne ""} { lappend pins [list $row $dir [snap $x] $y $net] }
 }
 
 # place a gencell at the row cursor, return its bounding box
@@ -39,10 +45,10 @@ proc amp::place {row name cell params gap {lift 0}} {
     magic::gencell $cell $name {*}$params
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [g $x]um [g $lift]um
+    move to [snap $x]um [snap $lift]um
     set bbox [list $x $lift [+ $x [- $x2 $x1]] [+ $lift [- $y2 $y1]]]
     lappend devices [list $name $row {*}[lrange $bbox 1 3]]
-    set x [g [+ [lindex $bbox 2] $gap]]
+    set x [snap [+ [lindex $bbox 2] $gap]]
     return $bbox
 }
 
@@ -103,7 +109,7 @@ proc amp::tie {row net {gap 1.2}} {
     foreach layer {psubdiffcont metal1} { local $row [+ $x 0.2] [+ $lift 0.2] [+ $x 0.8] [+ $lift 2.2] $layer }
     local $row [+ $x 0.34] [+ $lift 1.04] [+ $x 0.66] [+ $lift 1.36] via1
     pin $row up [+ $x 0.5] [+ $lift 1.2] $net
-    set x [g [+ $x 1.0 $gap]]
+    set x [snap [+ $x 1.0 $gap]]
 }
 
 # horizontal substrate tie along a row of devices, with vss drops at the tap points
@@ -170,7 +176,7 @@ proc amp::devices {} {
     local 1 [- $right 0.2] [- $gy 0.08] [+ $left 0.2] [+ $gy 0.08] metal1
 
     # the sinks are 22 um long each, so a tie runs above them, clear of the cmc gate line
-    band 1 vss [- $start 0.2] [+ $end 0.2] 3.0 [list [g [/ [+ $start $right] 2.0]] [g [/ [+ $left $end] 2.0]]]
+    band 1 vss [- $start 0.2] [+ $end 0.2] 3.0 [list [snap [/ [+ $start $right] 2.0]] [snap [/ [+ $left $end] 2.0]]]
 
     # cmfb devices, diode gates taken across their own fingers
     # their nmos sit at the top of the row to shorten the cmc and m drops
@@ -250,6 +256,7 @@ proc amp::route {} {
     variable pitch
     variable margin
     variable shapes
+    variable stubs
 
     set rows 0
     foreach d $devices { set rows [expr {max($rows, [lindex $d 1] + 1)}] }
@@ -330,11 +337,11 @@ proc amp::route {} {
     foreach d $devices {
         lassign $d name row lift
         select cell $name
-        move to [g [lindex [box values] 0]]um [g [+ $rowy($row) $lift]]um
+        move to [snap [lindex [box values] 0]]um [snap [+ $rowy($row) $lift]]um
     }
     foreach s $shapes {
         lassign $s row x1 y1 x2 y2 layer
-        rect $x1 [+ $y1 $rowy($row)] $x2 [+ $y2 $rowy($row)] $layer
+        rect $layer $x1 [+ $y1 $rowy($row)] $x2 [+ $y2 $rowy($row)]
     }
 
     # metal2 drops to the tracks
@@ -356,13 +363,13 @@ proc amp::route {} {
             # drops landing next to each other share one via2
             if {[llength $near]} {
                 set near [lindex $near 0]
-                rect [- [min $x $near] 0.1] [- $ty 0.16] [+ [max $x $near] 0.1] [+ $ty 0.16] metal2
+                rect metal2 [- [min $x $near] 0.1] [- $ty 0.16] [+ [max $x $near] 0.1] [+ $ty 0.16]
             } else {
-                rect [- $x 0.1] [- $ty 0.16] [+ $x 0.1] [+ $ty 0.16] via2
+                rect via2 [- $x 0.1] [- $ty 0.16] [+ $x 0.1] [+ $ty 0.16]
                 lappend span($c,$net) $x
             }
         }
-        rect [- $x 0.1] [expr {min($y, $ty)}] [+ $x 0.1] [expr {max($y, $ty)}] metal2
+        rect metal2 [- $x 0.1] [expr {min($y, $ty)}] [+ $x 0.1] [expr {max($y, $ty)}]
     }
 
     # links between channels, each near the middle of its net
@@ -386,7 +393,7 @@ proc amp::route {} {
         if {[llength $ys] < 2} continue
         set y1 [min {*}$ys]
         set y2 [max {*}$ys]
-        set lx [g [expr {([min {*}$xs] + [max {*}$xs]) / 2.0}]]
+        set lx [snap [expr {([min {*}$xs] + [max {*}$xs]) / 2.0}]]
 
         # level shift nets drop straight from their resistor end to keep gp and gn short
         foreach p $pins {
@@ -402,11 +409,11 @@ proc amp::route {} {
                 if {abs($ox - $lx) < $keep && $oy1 <= $y2 + 0.5 && $y1 <= $oy2 + 0.5} { set clash 1 }
             }
             if {!$clash} break
-            set lx [g [+ $lx $step]]
+            set lx [snap [+ $lx $step]]
             set step [expr {$step > 0 ? -$step - 0.9 : -$step + 0.9}]
         }
         lappend links [list $lx $y1 $y2 $net]
-        rect [- $lx 0.16] [- $y1 0.16] [+ $lx 0.16] [+ $y2 0.16] metal4
+        rect metal4 [- $lx 0.16] [- $y1 0.16] [+ $lx 0.16] [+ $y2 0.16]
         foreach c $chans($net) {
             lappend span($c,$net) $lx
             via $lx [+ $base($c) [* [lsearch $tracks($c) $net] $pitch]] via3
@@ -417,7 +424,7 @@ proc amp::route {} {
         }
         set xmax [expr {max($xmax, $lx + 1.0)}]
     }
-    set width [g [+ $xmax 3.0]]
+    set width [snap [+ $xmax 3.0]]
 
     # ports on metal3 at the cell edges
     set edge {}
@@ -435,19 +442,20 @@ proc amp::route {} {
             dict unset edge $net
             if {$ex == 0} { set x1 0 } else { set x2 $ex }
             set px [expr {$ex == 0 ? 2.0 : $ex - 2.0}]
-            rect [expr {min($ex, $px)}] [- $ty 0.5] [expr {max($ex, $px)}] [+ $ty 0.5] metal3
+            rect metal3 [expr {min($ex, $px)}] [- $ty 0.5] [expr {max($ex, $px)}] [+ $ty 0.5]
+            dict set stubs $net [list [- $ty 0.5] [+ $ty 0.5]]
             label $net c metal3
         }
-        rect $x1 [- $ty 0.16] $x2 [+ $ty 0.16] metal3
+        rect metal3 $x1 [- $ty 0.16] $x2 [+ $ty 0.16]
     }
 
     # rails, substrate tie under vss
-    rect 0 0 $width $rail metal1
-    rect 0 [- $top $rail] $width $top metal1
-    rect 0.5 0.6 [- $width 0.5] [- $rail 0.6] psubdiffcont
-    box 0 0 [g $width]um [g $rail]um
+    rect metal1 0 0 $width $rail
+    rect metal1 0 [- $top $rail] $width $top
+    rect psubdiffcont 0.5 0.6 [- $width 0.5] [- $rail 0.6]
+    box 0 0 [snap $width]um [snap $rail]um
     label vss c metal1
-    box 0 [g [- $top $rail]]um [g $width]um [g $top]um
+    box 0 [snap [- $top $rail]]um [snap $width]um [snap $top]um
     label vdd c metal1
     return [list $width $top]
 }
@@ -458,6 +466,7 @@ proc draw_int2_amp {} {
     set amp::pins {}
     set amp::devices {}
     set amp::shapes {}
+    set amp::stubs {}
     amp::devices
     set size [amp::route]
     select clear
@@ -465,6 +474,7 @@ proc draw_int2_amp {} {
 }
 
 namespace eval ccarray {
+    namespace path ::draw
     variable pitch 16.2
     variable unit 15.45
     variable left 12.0
@@ -488,36 +498,24 @@ namespace eval ccarray {
     # picked up about 5 fF more to vss.
     variable buses {sp x4 x3 x2 x1 x0 y0 y1 y2 y3 y4 sn}
     variable switch_width {4 6 3 3 2 1.5 1 0.75 0 0.4}
-}
-
-proc ccarray::grid {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc ccarray::rect {layer x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                       [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend corners [grid $value]um
-    }
-    box values {*}$corners
-    paint $layer
+    # the Metal3 stub of each port at the left edge, net to its y span, for the level above
+    variable stubs {}
 }
 
 proc ccarray::pin {name layer x y index} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $name c $layer
     port make $index
 }
 
 # device centred on x y
 proc ccarray::device {name x y args} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     magic::gencell sg13g2::sg13_lv_nmos $name {*}$args
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set dx [grid [expr {$x - ($x1 + $x2) / 2.0}]]
-    set dy [grid [expr {$y - ($y1 + $y2) / 2.0}]]
+    set dx [snap [expr {$x - ($x1 + $x2) / 2.0}]]
+    set dy [snap [expr {$y - ($y1 + $y2) / 2.0}]]
     if {$dx != 0} {move e ${dx}um}
     if {$dy != 0} {move n ${dy}um}
     select clear
@@ -530,7 +528,7 @@ proc ccarray::bus_y {net} {
     return [expr {24.7 + 1.2 * [lsearch $buses $net]}]
 }
 
-# via stack from a TopMetal2 lane down to a Metal3 stub
+# via stack from a TopMetal2 lane down to a Metal3 stub, whose y span it returns
 # side is 1 for a lane arriving from above and -1 from below
 proc ccarray::stub_stack {y side} {
     rect m7 5.5 [expr {$y - 1.5 * $side}] 9.5 [expr {$y + 4.5 * $side}]
@@ -542,6 +540,7 @@ proc ccarray::stub_stack {y side} {
     rect via5 6.0 $y 9.0 [expr {$y + 1.8 * $side}]
     rect via4 7.7 [expr {$y - 1.5 * $side}] 9.5 [expr {$y - 0.3 * $side}]
     rect via3 5.5 [expr {$y - 1.5}] 7.3 [expr {$y + 1.5}]
+    return [list [expr {$y - 1.5}] [expr {$y + 1.5}]]
 }
 
 # dummy ring to the vss rail, through a TopVia1 below the array
@@ -563,7 +562,7 @@ proc ccarray::vss_drop {x} {
     }
 }
 
-# switch, two hold devices and their lanes for one bit
+# switch, two hold devices and their lanes for one bit; returns the y span of its q line's stub
 proc ccarray::bit {bit origin} {
     variable switch_width
     set qline [expr {13.0 + 1.8 * $bit}]
@@ -615,6 +614,7 @@ proc ccarray::bit {bit origin} {
                        [expr {$origin + 22.0}] $xbus [expr {$origin + 24.0}] $ybus] {
         rect via2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
     }
+    return [list [expr {$qline - 0.5}] [expr {$qline + 0.5}]]
 }
 
 proc ccarray::draw {} {
@@ -624,6 +624,7 @@ proc ccarray::draw {} {
     variable bottom
     variable map
     variable buses
+    variable stubs
 
     set right [expr {$left + 9 * $pitch + $unit}]
 
@@ -634,8 +635,8 @@ proc ccarray::draw {} {
     for {set row 0} {$row < 11} {incr row} {
         for {set col 0} {$col < 10} {incr col} {
             if {$row == 0 && $col == 0} continue
-            set x [grid [expr {$left + $col * $pitch}]]
-            set y [grid [expr {$bottom + $row * $pitch}]]
+            set x [snap [expr {$left + $col * $pitch}]]
+            set y [snap [expr {$bottom + $row * $pitch}]]
             box values ${x}um ${y}um ${x}um ${y}um
             getcell $unitcell
         }
@@ -659,8 +660,7 @@ proc ccarray::draw {} {
     }
     rect m7 5.5 [expr {$centre + 3.0}] 9.5 $spine(sp)
     rect m7 5.5 [expr {$centre - 3.0}] 9.5 $spine(sn)
-    stub_stack [expr {$centre + 3.0}] 1
-    stub_stack [expr {$centre - 3.0}] -1
+    set stubs [dict create sp [stub_stack [expr {$centre + 3.0}] 1] sn [stub_stack [expr {$centre - 3.0}] -1]]
     for {set col 1} {$col <= 8} {incr col} {
         set x [expr {$left + $col * $pitch}]
         set net [expr {$col % 2 ? "sp" : "sn"}]
@@ -725,7 +725,7 @@ proc ccarray::draw {} {
     rect psd 0.3 0.3 [expr {$right - 0.3}] 1.7
     rect psc 0.5 0.5 [expr {$right - 0.5}] 1.5
     foreach bit {4 3 2 1 0} {
-        bit $bit [expr {$left + 6.0 + (4 - $bit) * 27.0}]
+        dict set stubs q$bit [bit $bit [expr {$left + 6.0 + (4 - $bit) * 27.0}]]
     }
 
     # ports
@@ -748,16 +748,11 @@ proc draw_ccarray {} {
 
 # meaqf_int2: the amplifier on the left, the Cc array to its right, a channel between them
 namespace eval int2 {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
     variable gap 14.0
     # Metal2 drops of the ports in the channel, left to right
     variable drops {outn outp q4 q3 q2 q1 q0}
     variable drop_pitch 1.4
-}
-
-proc int2::rect {layer x1 y1 x2 y2} {
-    box [amp::g $x1]um [amp::g $y1]um [amp::g $x2]um [amp::g $y2]um
-    paint $layer
 }
 
 proc int2::port {name layer x1 y1 x2 y2} {
@@ -780,22 +775,21 @@ proc int2::draw {} {
     box 0um 0um 0um 0um
     getcell int2_amp
     identify xamp
-    box [amp::g $right]um 0um [amp::g $right]um 0um
+    box [snap $right]um 0um [snap $right]um 0um
     getcell meaqf_ccarray
     identify xcc
 
     # vss rails joined under the channel
     rect metal1 $left 0 $right 3.0
 
-    # outputs and q lines drop to the bottom edge on Metal2
-    set stubs {outn {33.6 34.6} outp {35.2 36.2} q4 {19.7 20.7} q3 {17.9 18.9} q2 {16.1 17.1} q1 {14.3 15.3} \
-        q0 {12.5 13.5}}
+    # outputs and q lines drop to the bottom edge on Metal2, from the stubs that the two cells drew
     set x [+ $left 1.1]
     foreach net $drops {
-        lassign [dict get $stubs $net] y1 y2
         if {[string match q* $net]} {
+            lassign [dict get $ccarray::stubs $net] y1 y2
             rect metal3 [- $x 0.5] $y1 $right $y2
         } else {
+            lassign [dict get $amp::stubs $net] y1 y2
             rect metal3 $left $y1 [+ $x 0.5] $y2
         }
         rect via2 [- $x 0.3] $y1 [+ $x 0.3] $y2
@@ -805,9 +799,9 @@ proc int2::draw {} {
     }
 
     # sp and sn: Metal3 out of the amplifier, Metal4 up the channel, Metal3 into the array
-    foreach {net x y1 y2 top1 top2} [list \
-            sp [+ $right -3.5] 29.6 30.6 132.225 135.225 \
-            sn [+ $right -1.5] 28.0 29.0 126.225 129.225] {
+    foreach {net x} [list sp [+ $right -3.5] sn [+ $right -1.5]] {
+        lassign [dict get $amp::stubs $net] y1 y2
+        lassign [dict get $ccarray::stubs $net] top1 top2
         rect metal3 $left $y1 [+ $x 0.75] $y2
         rect via3 [- $x 0.75] $y1 [+ $x 0.75] $y2
         rect metal4 [- $x 0.75] $y1 [+ $x 0.75] $top2
@@ -816,8 +810,8 @@ proc int2::draw {} {
     }
 
     # ports of the top cell
-    foreach {net y1 y2} {vbc 5.1 6.1 vbn 6.7 7.7 vbp 38.4 39.4 vcm 40.0 41.0 inn 112.73 113.73 \
-            inp 114.33 115.33 vbo 117.53 118.53} {
+    foreach net {vbc vbn vbp vcm inn inp vbo} {
+        lassign [dict get $amp::stubs $net] y1 y2
         port $net metal3 0 $y1 1.0 $y2
     }
     port vss metal1 $left 0 $right 3.0

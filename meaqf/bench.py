@@ -32,6 +32,13 @@ def figure(name, value):
     print(f'{name} = {value:.6g}', flush=True)
 
 
+def level_drive(reference, gain, output, target):
+    # the drive that gives the target output amplitude where drive/output = 1/reference + beta output^2, with beta
+    # from one run whose complex gain is gain at the output amplitude output
+    beta = (1 / gain - 1 / reference) / output**2
+    return target * abs(1 / reference + beta * target**2)
+
+
 class Bench:
     def __init__(self, name, corner, netlists=None):
         self.name = name
@@ -78,8 +85,10 @@ class Bench:
         self.trim.set(self.corner.conditions, fcode, qcode)
         reference = self.trim.response('lin', 1, peak.f0_hz, peak.f0_hz)[1][0]
 
-        # the tone stays at the trimmed f0 and the drive is searched on log level against log drive, by the secant
-        # through the last two runs: f0 falls with level, so the output grows more slowly than the drive
+        # the tone stays at the trimmed f0. The second drive comes from the cubic describing function of the first run,
+        # drive/output = 1/H0 + beta |output|^2 (complex, as level both compresses and detunes); later ones from the
+        # secant on log level against log drive through the last two runs: f0 falls with level, so the output grows
+        # more slowly than the drive
         drive, tone = target / abs(reference), peak.f0_hz
         runs = []
         for attempt in range(LEVEL_TRIES):
@@ -90,8 +99,12 @@ class Bench:
             runs.append((math.log(drive), math.log(fundamental)))
             if abs(fundamental / target - 1) <= LEVEL_TOLERANCE:
                 break
+            if len(runs) == 1:
+                drive = min(max(level_drive(reference, gain, fundamental, target), drive * math.exp(-MAX_STEP)),
+                            drive * math.exp(MAX_STEP))
+                continue
             slope = 1.0
-            if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
+            if runs[-1][0] != runs[-2][0]:
                 slope = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
                 if slope < SLOPE_FLOOR and fundamental < target:
                     raise BenchError(f'output compresses at {2 * fundamental * 1e3:.1f} mVpp (it grows as drive^{slope:.2f}), '

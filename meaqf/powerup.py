@@ -5,7 +5,9 @@ from meaqf.spice import Session, SpiceError
 from meaqf.trim import FIXTURE, ROOT, BenchError, cell_netlists, corner_from_environment
 
 STOP = 100e-6
-STEP = 20e-9
+# the longest step: ngspice's truncation error still shortens the steps on the ramp and the CM edges, and at tt the
+# three settling times came out within 0.01 us of those with 20 ns steps (runs/powerup_step.md)
+STEP = 100e-9
 MAX_STEPS = 20000
 RAMP = 10e-6
 TOLERANCE = 0.02

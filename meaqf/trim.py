@@ -115,6 +115,9 @@ class Trim:
         self.offset = None
         self.codes = None
         self.loaded = None
+        # peaks at the trim's conditions, by codes: the search deck and the seed give the same peak again
+        self.found = {}
+        self.f_slope = None
         # The search runs at the trim's conditions on a deck whose nodeset is the operating point at the mid codes
         # there. Other conditions and tones take the plain deck: at ss, 1.08 V and 0 C that nodeset led gmin and
         # source stepping astray, and ngspice fell back on a transient start that was no DC solution.
@@ -172,10 +175,26 @@ class Trim:
         return freq, self.session.vector('v(outp)') - self.session.vector('v(outn)')
 
     def peak(self, conditions, fcode, qcode):
+        if conditions == self.trim_conditions and (fcode, qcode) in self.found:
+            return self.found[fcode, qcode]
         self.set(conditions, fcode, qcode)
-        start, stop, per_decade = COARSE
-        coarse = measure.peak(*self.response('dec', per_decade, start, stop))
-        centre, span = coarse.f0_hz, FINE_SPAN
+        centre = self.predict(fcode, qcode) if conditions == self.trim_conditions else None
+        found = None
+        if centre is not None:
+            try:
+                found = self.refine(centre, FINE_SPAN)
+            except measure.MeasureError as error:
+                self.log(f'peak at f = {fcode}, q = {qcode} not within {FINE_SPAN:.0%} of {centre / 1e3:.3f} kHz '
+                         f'({error}), so the coarse sweep runs')
+        if found is None:
+            start, stop, per_decade = COARSE
+            coarse = measure.peak(*self.response('dec', per_decade, start, stop))
+            found = self.refine(coarse.f0_hz, FINE_SPAN)
+        if conditions == self.trim_conditions:
+            self.found[fcode, qcode] = found
+        return found
+
+    def refine(self, centre, span):
         for _ in range(REFINE):
             fine = measure.peak(*self.response('lin', FINE_POINTS, centre * (1 - span), centre * (1 + span)))
             # a narrow peak needs some ten points inside its bandwidth, f0/(2|Q|)
@@ -184,28 +203,52 @@ class Trim:
             centre, span = fine.f0_hz, 2 / abs(fine.q)
         return fine
 
+    def predict(self, fcode, qcode):
+        # f0 at these codes from the peaks found: the same f code at the nearest q code (the q code moves f0 by some
+        # 0.02% a step), or else the line in 1/f0^2, which is straight in the f code, through the two nearest f codes
+        # at this q code; None where neither is known
+        same_f = [(abs(q - qcode), q) for f, q in self.found if f == fcode]
+        if same_f:
+            return self.found[fcode, min(same_f)[1]].f0_hz
+        same_q = sorted((abs(f - fcode), f) for f, q in self.found if q == qcode)
+        if len(same_q) < 2:
+            return None
+        (_, f1), (_, f2) = same_q[:2]
+        y1, y2 = (self.found[f, qcode].f0_hz ** -2 for f in (f1, f2))
+        y = y1 + (y2 - y1) * (fcode - f1) / (f2 - f1)
+        return y ** -0.5 if y > 0 else None
+
     def search_f(self, qcode, around=None):
         # f0 falls with the code, so a search inside a bracket that ends strictly inside it finds the same code as a
-        # search of the whole range; one that ends at an end of the bracket is done again over the whole range
-        ranges = [F_CODES]
+        # search of the whole range; one that ends at an end of the bracket is done again over the whole range.
+        # The first search starts at the mid code, whose peak the trim reports; the second at the code of the first,
+        # with the step in f0 that the first found there.
+        ranges = [(F_CODES, F_MID, None)]
         if around is not None:
-            ranges.insert(0, (max(F_CODES[0], around - F_BRACKET), min(F_CODES[1], around + F_BRACKET)))
-        for low, high in ranges:
+            bracket = (max(F_CODES[0], around - F_BRACKET), min(F_CODES[1], around + F_BRACKET))
+            ranges.insert(0, (bracket, around, self.f_slope))
+        for (low, high), start, slope in ranges:
             try:
                 code, figure, history = search(lambda code: self.peak(self.trim_conditions, code, qcode).f0_hz,
-                                               low, high, F_TARGET, rising=False)
+                                               low, high, F_TARGET, rising=False, start=start, slope=slope,
+                                               linear=lambda f0: f0 ** -2)
             except EndError as error:
                 if (low, high) == F_CODES:
                     raise
                 self.log(f'f search at q = {qcode} in {low}..{high}: {error}')
                 continue
             self.log(f'f search at q = {qcode}: ' + ', '.join(f'{code} {value / 1e3:.3f} kHz' for code, value in history))
+            neighbours = dict(history)
+            if code - 1 in neighbours or code + 1 in neighbours:
+                other = code - 1 if code - 1 in neighbours else code + 1
+                self.f_slope = (neighbours[other] - neighbours[code]) / (other - code)
             return code
 
     def search_q(self, fcode):
         # 1/Q of the signed Q rises with q, and a negative Q (too little damping) lies below the target
+        # it starts at the mid code, whose peak the f search at that code has found
         code, figure, history = search(lambda code: 1 / self.peak(self.trim_conditions, fcode, code).q,
-                                       *Q_CODES, QINV_TARGET, rising=True)
+                                       *Q_CODES, QINV_TARGET, rising=True, start=Q_MID)
         self.log(f'q search at f = {fcode}: ' + ', '.join(f'{code} 1/Q {value:.5f}' for code, value in history))
         return code
 

@@ -82,7 +82,7 @@ def test_trim_known_codes_at_a_hot_low_corner(tmp_path, monkeypatch, capsys):
 
 
 def test_negative_q_is_too_little_damping(tmp_path, monkeypatch, capsys):
-    # 1/Q = -0.00204 + 0.003 (q - 16): every code up to 16 oscillates, and the first code tried is 15
+    # 1/Q = -0.00204 + 0.003 (q - 16): every code up to 16 oscillates, and the first code tried is the mid code, 16
     case = setup(tmp_path, monkeypatch, ideal_qinv=-0.00204, ideal_qstep=0.003)
     status, found, error = run('trim', capsys)
     assert status == 0, error
@@ -90,7 +90,7 @@ def test_negative_q_is_too_little_damping(tmp_path, monkeypatch, capsys):
     assert found['q_mid'][0] == pytest.approx(1 / qinv_model(16, 27, case), rel=0.02)
     assert found['q_mid'][0] < 0
     log = (tmp_path / 'trim.log').read_text()
-    assert re.search(r'q search at f = \d+: 15 1/Q -0\.005', log)
+    assert re.search(r'q search at f = \d+: 16 1/Q -0\.002', log)
 
 
 def test_search_at_code_end_fails(tmp_path, monkeypatch):
@@ -189,4 +189,19 @@ def test_second_f_search_falls_back_to_the_whole_range(tmp_path, monkeypatch):
     assert len(re.findall(r'\d+ \d+\.\d+ kHz', notes[-1])) <= 4
     assert search.search_f(16, around=fcode + 20) == fcode
     assert 'in ' in notes[-2] and 'an end of' in notes[-2]
-    assert len(re.findall(r'\d+ \d+\.\d+ kHz', notes[-1])) >= 8
+    # the search of all codes starts at the mid code
+    assert notes[-1].startswith(f'f search at q = 16: {trim.F_MID} ')
+
+
+def test_level_drive_of_a_cubic_describing_function():
+    # drive/output = 1/h0 + beta output^2 holds exactly here, so one run at any level gives the drive for the target
+    h0, beta = 1.06 * complex(math.cos(0.3), math.sin(0.3)), complex(1.4, -0.9)
+
+    def gain(output):
+        return 1 / (1 / h0 + beta * output**2)
+
+    for output, target in ((0.13, 0.15), (0.15, 0.13), (0.2, 0.24)):
+        assert bench.level_drive(h0, gain(output), output, target) == pytest.approx(target / abs(gain(target)), rel=1e-9)
+    # a compressing run asks for more drive than the small-signal gain, and one read with the wrong sign for less
+    assert bench.level_drive(h0, gain(0.13), 0.13, 0.15) > 0.15 / abs(h0)
+    assert bench.level_drive(h0, 1 / (2 / h0 - 1 / gain(0.13)), 0.13, 0.15) < 0.15 / abs(h0)

@@ -105,3 +105,50 @@ def test_search_bad_range_or_target():
     for target in (float('nan'), None, 'f0'):
         with pytest.raises(SearchError):
             search(f0_rising, 0, 63, target, True)
+
+
+def bank_f0(code):
+    # f0 of an LC-like bank: 1/f0^2 is a straight line in the code
+    return 530e3 / math.sqrt(1 + code / 150)
+
+
+def test_search_on_a_line_takes_few_evaluations():
+    # with 1/f0^2 straight in the code, the line through two codes lands next to the answer
+    for target in (520e3, 455.8e3, 401e3, 470.3e3):
+        code, _, history = search(bank_f0, 0, 255, target, False, linear=lambda value: value**-2)
+        assert code == nearest(bank_f0, 0, 255, target)
+        assert len(history) <= 5
+
+
+def test_search_from_a_start_and_slope():
+    target = 455.8e3
+    answer = nearest(bank_f0, 0, 255, target)
+    slope = bank_f0(answer + 1) - bank_f0(answer)
+    for start in (answer - 4, answer, answer + 3):
+        code, _, history = search(bank_f0, answer - 5, answer + 5, target, False, start=start, slope=slope)
+        assert code == answer
+        assert history[0][0] == start
+        assert len(history) <= 3
+    # a slope of the wrong sign only costs evaluations
+    assert search(bank_f0, 0, 255, target, False, start=answer + 30, slope=-slope)[0] == answer
+
+
+def test_search_on_a_bent_figure_stays_in_its_budget():
+    # flat, then a step: the line is a poor guide and the search falls back on halving
+    def bent(code):
+        return math.tanh((code - 200) / 3) + code * 1e-4
+
+    budget = 2 * math.ceil(math.log2(256)) + 4
+    for target in (bent(30) + 1e-5, bent(199) + 1e-5, bent(203) - 1e-5):
+        code, _, history = search(bent, 0, 255, target, True)
+        assert code == nearest(bent, 0, 255, target)
+        assert len(history) <= budget
+
+
+def test_search_bad_start_or_slope():
+    for start in (-1, 64, 3.0, '3'):
+        with pytest.raises(SearchError, match='start'):
+            search(f0_rising, 0, 63, f0_rising(30), True, start=start)
+    for slope in (0, float('nan'), float('inf'), 'up'):
+        with pytest.raises(SearchError, match='slope'):
+            search(f0_rising, 0, 63, f0_rising(30), True, slope=slope)
