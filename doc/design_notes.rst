@@ -286,6 +286,29 @@ rejection of -37.2 dB against at least 17. The schematic-only slip stays a fault
 Bench: the sign-off on the extracted netlist took 81 minutes
 ------------------------------------------------------------
 With the extracted meaqf_int2, `.ci/run` on two cores took 80 min 54 s against 46 min on the schematic. The
-extracted netlist carries each finger as its own device (167 MOSFETs and 43 rppd stripes against 44 and
-11 in the schematic) and 699 capacitors, and every trim, thd, thd480 and function run simulates the whole filter with it. The time is listed in
-signoff/pending.
+extracted netlist carries each finger as its own device (167 MOSFETs and 43 rppd stripes against 44 and 11 in the
+schematic) and 699 capacitors, and every trim, thd, thd480 and function run simulates the whole filter with it: the
+function bench at tt took 321 s on it against 215 s on the schematic, one core each. Timed one bench at a time at
+tt on one core, the benches spent their time in three places, and each was cut at its cause.
+
+- The trim, 63 s, was repeated by every bench at every corner (34 times in a run). Its bisections took 16 peaks,
+  each a coarse and a fine AC sweep. The searches now read each next code off the line through the codes found (in
+  1/f0^2 for f, which is straight in the code), start at the mid codes, reuse the peaks found, and find a peak near a
+  known one by the fine sweep alone: 8 peaks and 27 s, the same codes, and Q within 0.004 (34.3846 against 34.3883).
+- The thd benches raised the drive by a secant that began with a slope of 1, which took three transients at tt for
+  300 mVpp and four for 480 mVpp. The second drive now comes from the cubic describing function of the first run,
+  drive/output = 1/H0 + beta output^2, and thd at tt took two transients and 226 s against 485 s; thd480 three.
+  At 300 mVpp the second run lands 0.7% to 1.3% above the level at every corner, inside the bench's 2%, where the
+  secant had landed below it; as compression grows with level, level_gain at ff_cold reads -2.36 dB in the
+  `.ci/run` of 3550073 against -2.25 dB before (runs/signoff.md).
+- The power-up bench took 185 s for three transients with steps of at most 20 ns. At 100 ns it took 66 s, and the
+  settling times moved by under 0.01 us (runs/powerup_step.md).
+
+Three other ways were tried and dropped. ngspice's KLU solver refused the trim's nodeset and failed the operating
+point without it. A netlist with the fingers merged into one device each (47 MOSFETs) ran the trim in 50 s against
+63 s, but moved the untrimmed Q at mid codes from 23.88 to 23.16 and the Q code from 7 to 6, a shift that the
+schematic does not show, so the signoff's own extraction stays what is simulated. The function bench at 64 steps a
+period in place of 128 gave 0.26 dB less rejection at tt (23.64 against 23.91 dB), so its steps stay.
+
+The `.ci/run` of commit 3550073 on a clean clone then took 58 min 18 s on two cores, with 3059 s in the filter's
+rows (runs/signoff.md), within the 60 minutes but with little to spare.

@@ -130,4 +130,6 @@ Checks
 ``build/lvs/meaqf_int2.spice`` (int2 and its three cells), the extraction, and the CM loop of meaqf_int2 alone
 (bench int2_cmfb). The planted layout fault exchanges sp and sn where the channel joins the array. The array is
 symmetric between sp and sn (x and y, and the two halves of the fixed part, trade places), so the exchanged wiring is
-the same circuit, LVS matches it, and the fault is a listed miss in signoff/pending.
+the same circuit, LVS matches it, and the fault is a listed miss in signoff/pending. A second fault moves Cc to the
+diode side in the schematic of meaqf_ota alone (cc_on_diode_side_schematic), and LVS catches the drawn block that no
+longer matches it. The same slip made in the layout script too is a fault of the filter, caught by function_tt.

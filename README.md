@@ -50,11 +50,11 @@ process.
 ## Results
 
 Each cell gives the schematic figure, then the figure with the extracted meaqf_int2 in place of its schematic (the
-other cells stay schematics). The runs are listed in runs/signoff.md: the schematic run and the extracted trim rows
-are on the circuit and layout of commit 318e97a, and the other extracted rows come from the same benches on the layout
-of commit bafb7b2, whose amplifier differed only in the routes of gp, gn, dp and dn. The tables are written by
-`python3 -m meaqf.views` from runs/values_*.csv. A row is met where every corner meets it. Everything unmet stands
-in signoff/pending with its reason.
+other cells stay schematics), both from the benches of commit 3550073 (runs/signoff.md). The extracted figures are
+those of the `.ci/run` of that commit on a clean clone (runs/values_extracted.csv), and the schematic figures come
+from `signoff sim signoff/meaqf.toml trim thd thd480 noise cmfb supply function powerup -j 6 --schematic` on the same
+commit (runs/values_schematic.csv). The tables are written by `python3 -m meaqf.views` from those two files. A row
+is met where every corner meets it. Everything unmet stands in signoff/pending with its reason.
 
 Trim rows (limits: f0 445.9 to 464.1 kHz, Q 30 to 41, gain -2 to 2 dB; q_drift holds the tt codes over 0 C to 70 C
 and 1.08 V to 1.32 V and shows the largest Q):
@@ -62,7 +62,7 @@ and 1.08 V to 1.32 V and shows the largest Q):
 | Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | f0 | 456.6 / 456 | 458.3 / 458 | 451.6 / 451.3 | 452.2 / 452.8 | 460.7 / 461.1 |
-| q | 34.63 / 34.39 | 35.41 / 35.01 | 39.33 / 39.12 | 36.07 / 36.17 | 32.16 / 32 |
+| q | 34.6 / 34.38 | 35.41 / 35.01 | 39.33 / 39.12 | 36.07 / 36.17 | 32.16 / 32 |
 | gain | 0.6268 / 0.5364 | 0.8039 / 0.6738 | 1.75 / 1.674 | 1.006 / 0.9881 | 0.03598 / -0.03982 |
 | q_drift | 39.05 / 39.01 | - / - | - / - | - / - | - / - |
 
@@ -72,28 +72,32 @@ most 5 mV):
 
 | Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| q_mismatch | 34.23 / 33.93 | - / - | - / - | - / - | - / - |
-| thd | 0.1219 / 0.1229 | 0.1161 / 0.1178 | 0.06163 / 0.06721 | 0.1172 / 0.1161 | 0.1805 / 0.1769 |
-| noise | 0.7881 / 0.772 | 0.6647 / 0.6514 | 0.7634 / 0.7502 | 0.596 / 0.7961 | 0.6892 / 0.6711 |
-| cmfb_pm | 66.97 / 66.16 | 67.23 / 66.61 | 65.05 / 64.37 | 64.62 / 63.61 | 67.56 / 66.62 |
+| q_mismatch | 35.34 / 35.39 | - / - | - / - | - / - | - / - |
+| thd | 0.1249 / 0.1251 | 0.119 / 0.1212 | 0.06585 / 0.0665 | 0.1212 / 0.1213 | 0.1865 / 0.1819 |
+| noise | 0.7881 / 0.7629 | 0.6647 / 0.6456 | 0.7634 / 0.7428 | 0.596 / 0.7829 | 0.6892 / 0.6618 |
+| cmfb_pm | 66.97 / 66.15 | 67.23 / 66.61 | 65.05 / 64.37 | 64.62 / 63.6 | 67.56 / 66.62 |
 | idd | 112.7 / 112.7 | 110.5 / 110.5 | 110.5 / 110.5 | 114.7 / 114.7 | 114.7 / 114.7 |
-| function_tt | 24.12 / 24.11 | - / - | - / - | - / - | - / - |
-| function | 24.12 / 24.11 | 24.77 / 24.93 | 22.95 / 22.94 | 22.54 / 22.83 | 24.29 / 24.19 |
+| function_tt | 24.12 / 23.91 | - / - | - / - | - / - | - / - |
+| function | 24.12 / 23.91 | 24.77 / 24.63 | 22.95 / 22.79 | 22.54 / 22.82 | 24.29 / 24.18 |
 | powerup | 25.23 / 25.4 | 31.29 / 31.54 | 30.58 / 30.81 | 22.73 / 22.85 | 21.98 / 22.09 |
-| level_gain | -0.935 / -0.7812 | -0.8014 / -0.6486 | 0.8114 / 1.017 | -0.6043 / -0.6035 | -2.194 / -2.246 |
-| level_f0 | -1.024 / -1.028 | -1.013 / -1.017 | -0.6421 / -0.667 | -0.985 / -0.9884 | -1.405 / -1.412 |
-| op_dc | 0.0001533 / 0.0002277 | 0.000567 / 0.0008303 | 0.0006181 / 0.0008629 | 0.00141 / 0.002161 | 0.0004027 / 0.0006103 |
+| level_gain | -0.9931 / -1.057 | -0.8639 / -0.9441 | 0.7385 / 0.6865 | -0.6699 / -0.6869 | -2.31 / -2.363 |
+| level_f0 | -1.048 / -1.051 | -1.037 / -1.04 | -0.6694 / -0.6748 | -1.009 / -1.012 | -1.454 / -1.459 |
+| op_dc | 0.000232 / 0.0001944 | 0.0004806 / 0.0006571 | 0.0005496 / 0.0007912 | 0.001664 / 0.001658 | 0.0004467 / 0.0004806 |
+
+The stretch row thd_480 has no figure at ff_cold, where the output compresses near 434 mVpp in both views; at the
+other corners it runs from 0.258% to 0.378% on the schematic and from 0.279% to 0.379% extracted (the thd480 command
+logs of the same two runs).
 
 Every row met on the schematic is met with the extracted meaqf_int2. level_gain is unmet at ff_cold in both views
-(-2.19 and -2.25 dB) and stays pending. The CM loop of meaqf_int2 alone, loaded with the C2 bank at the mid f0 code
-and the next stage's inputs, has 61.7 deg of margin at ff_hot and 64.0 deg at tt on the extracted netlist
-(int2_cmfb, at least 55 deg).
+(-2.31 and -2.36 dB) and stays pending. The CM loop of meaqf_int2 alone, loaded with the C2 bank at the mid f0 code
+and the next stage's inputs, keeps at least 55 deg of margin at every corner on the extracted netlist (int2_cmfb,
+runs/signoff.md).
 
-Two figures move by more than a tenth of their window. The noise at ff_hot rises from 0.596 to 0.796 mVrms. The
-noise bench runs at the mid codes, where Q at ff_hot is the highest of the corners (42.6 on the schematic), and the
-extra lag of the extracted OTA raises it further, which most likely explains the rise, though no run has separated
-it. level_gain at ss_hot rises from 0.81 to 1.02 dB, with the higher Q of that layout at ss_hot. The first complete
-layout raised Q at ss_hot to 40.9 and the gain to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst).
+One figure moves by more than a tenth of its window: the noise at ff_hot rises from 0.596 to 0.783 mVrms. The noise
+bench runs at the mid codes, where Q at ff_hot is the highest of the corners (42.6 on the schematic), and the extra
+lag of the extracted OTA raises it further, which most likely explains the rise, though no run has separated it. The
+first complete layout raised Q at ss_hot to 40.9 and the gain there to 2.07 dB, which the routes of 318e97a mended
+(doc/design_notes.rst).
 
 The untrimmed Q at mid codes runs from 20.8 (ss_cold) to 42.6 (ff_hot), and the untrimmed f0 from 400.6 kHz to
 571.4 kHz (trim bench of the schematic sign-off run of commit e0d9a13). Held at its trimmed codes, Q stays between 31.1 and 38.9 and f0 between 448.9 and
