@@ -289,7 +289,8 @@ With the extracted meaqf_int2, `.ci/run` on two cores took 80 min 54 s against 4
 extracted netlist carries each finger as its own device (167 MOSFETs and 43 rppd stripes against 44 and 11 in the
 schematic) and 699 capacitors, and every trim, thd, thd480 and function run simulates the whole filter with it: the
 function bench at tt took 321 s on it against 215 s on the schematic, one core each. Timed one bench at a time at
-tt on one core, the benches spent their time in three places, and each was cut at its cause.
+tt on one core, on the filter with the extracted meaqf_int2 of 318e97a (`signoff sim` or the bench's command by
+hand, 2026-12-24), the benches spent their time in three places, and each was cut at its cause.
 
 - The trim, 63 s, was repeated by every bench at every corner (34 times in a run). Its bisections took 16 peaks,
   each a coarse and a fine AC sweep. The searches now read each next code off the line through the codes found (in
@@ -304,7 +305,7 @@ tt on one core, the benches spent their time in three places, and each was cut a
 - The power-up bench took 185 s for three transients with steps of at most 20 ns. At 100 ns it took 66 s, and the
   settling times moved by under 0.01 us (runs/powerup_step.md).
 
-Three other ways were tried and dropped. ngspice's KLU solver refused the trim's nodeset and failed the operating
+Three other ways were tried and dropped, in the same runs at tt on the extracted view. ngspice's KLU solver refused the trim's nodeset and failed the operating
 point without it. A netlist with the fingers merged into one device each (47 MOSFETs) ran the trim in 50 s against
 63 s, but moved the untrimmed Q at mid codes from 23.88 to 23.16 and the Q code from 7 to 6, a shift that the
 schematic does not show, so the signoff's own extraction stays what is simulated. The function bench at 64 steps a

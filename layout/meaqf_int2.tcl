@@ -728,11 +728,10 @@ proc ccarray::draw {} {
         dict set stubs q$bit [bit $bit [expr {$left + 6.0 + (4 - $bit) * 27.0}]]
     }
 
-    # ports
-    pin sp metal3 0.5 [expr {$centre + 3.0}] 1
-    pin sn metal3 0.5 [expr {$centre - 3.0}] 2
-    foreach bit {4 3 2 1 0} {
-        pin q$bit metal3 0.5 [expr {13.0 + 1.8 * $bit}] [expr {7 - $bit}]
+    # ports, each labelled at the middle of its stub
+    foreach {net index} {sp 1 sn 2 q4 3 q3 4 q2 5 q1 6 q0 7} {
+        lassign [dict get $stubs $net] y1 y2
+        pin $net metal3 0.5 [expr {($y1 + $y2) / 2.0}] $index
     }
     pin vss metal1 [expr {$right / 2.0}] 1.5 8
 }
