@@ -81,8 +81,9 @@ trim: deps netlists
 cells:
 	$(PYTHON) cells/gen_arrays.py
 
-# runs for the design review, recorded under runs/
-review: deps netlists
+# runs for the design review, recorded under runs/. Every signoff sim of the filter simulates the drawn meaqf_int2,
+# so these targets need its GDS as well as the netlists.
+review: deps netlists layout
 	$(PYTHON) -m meaqf.review sweep runs/code_sweep_tt.txt
 	$(PYTHON) -m meaqf.review reversed_cmfb runs/reversed_cmfb_tt.txt
 	: > runs/review_benches.txt
@@ -96,14 +97,14 @@ review: deps netlists
 
 # runs outside CI through review/meaqf_review.toml, three at a time. A failed run is written into the record,
 # and the target then fails.
-qtemp: deps netlists
+qtemp: deps netlists layout
 	$(PYTHON) -m meaqf.review_runs qtemp runs/q_temperature.md --build build/qtemp; status=$$?; \
 	$(MAKE) --no-print-directory doc/q_temperature.png || exit 1; exit $$status
 
 doc/q_temperature.png: runs/q_temperature.md meaqf/qtemp_plot.py
 	$(PYTHON) -m meaqf.qtemp_plot runs/q_temperature.md $@
 
-crossings: deps netlists
+crossings: deps netlists layout
 	$(PYTHON) -m meaqf.review_runs crossings runs/crossings.md --build build/crossings
 
 signoff: netlists layout

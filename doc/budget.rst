@@ -70,9 +70,59 @@ F of meaqf_ota is its output noise current at 455 kHz over 4 kT Gm (sim ota_nois
 
 F is near twice the plan's. The tails stay in weak inversion because the CM window at ss_hot has no room for a larger
 Vdsat, and the mirror runs at gm Rs of 0.9 in place of 1.5 because a larger Rs drop would close the window at its
-lower edge. The noise row holds all the same: the untrimmed Q at mid codes is lower than the plan's (20.8 at
-ss_cold, 26.4 at tt, 42.6 at ff_hot), and the output noise is 0.53 to 0.80 mVrms over the five corners, 0.80 at tt
-(signoff run).
+lower edge. The untrimmed Q at mid codes is lower than the plan's (20.8 at ss_cold, 26.4 at tt, 42.6 at ff_hot), and
+the noise bench reads 0.53 to 0.80 mVrms over the five corners, 0.80 at tt (signoff run). That bench reads low where Q
+exceeds about 27, and the noise row is not met at ff_hot (below).
+
+Output noise at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot and mid codes, before trim, the output noise from 100 kHz to 1 MHz is 1.105 mVrms on the schematic and
+1.048 mVrms with the extracted meaqf_int2, at an untrimmed Q of 40.4 and 36.5 and an f0 of 560.7 and 558.3 kHz (review
+bench noise_split on each view, runs/noise_ff_hot.md). Both are above the noise row's 1 mVrms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share of the power, schematic
+     - Share of the power, extracted
+   * - Gm4
+     - 34.2%
+     - 34.0%
+   * - Gm1
+     - 31.6%
+     - 31.7%
+   * - Gm2 (meaqf_int2)
+     - 29.3%
+     - 29.4%
+   * - R5 pair
+     - 2.9%
+     - 2.9%
+   * - Gm3 and Gm6
+     - 2.1%
+     - 2.1%
+   * - CMFB cells, bias, f0 banks, Cc array, load
+     - under 0.01%
+     - under 0.01%
+
+Inside the three OTAs, in both views, the mirror with its Rd and Rs gives 32.2% of their power, the tails 30.8%, the
+output sources 16.9%, degeneration 7.1%, the CM sinks 5.0%, the level shift 4.6% and the input pair 3.3%. Each block
+above 0.01% is 0.89 to 0.90 times its schematic figure in the extracted run, which is the ratio of the two Q, so the
+drawn block adds no noise of its own. The noise at ff_hot is set by the noise factor of meaqf_ota, mirror and tails
+first, times the Q that the ff corner reaches at the mid codes before trim, as kT Q/C predicts: on the schematic,
+ff_hot is 1.46 times ff_cold in power, against 1.48 from Q and temperature.
+
+The noise bench of commit 3550073 read 0.596 mVrms (schematic) and 0.783 mVrms (extracted) at ff_hot because ngspice
+integrates each step of a density as a power law and drops the steps where that fit overflows, which happens where
+the log-log slope is steeper than about 53. Those steps are the flanks of a peak with Q above about 27, and the part
+lost depends on Q and on where the peak falls between the grid points: 71% of the power on the schematic, 44%
+extracted. The band is not the cause, since it holds 98.8% of the extracted noise from 10 kHz to 10 MHz. The
+noise_split bench therefore integrates the densities by the trapezoid rule on 200 points a decade, within 0.25% of a
+grid ten times finer. It reads 0.871 mVrms at ff_cold against the old bench's 0.662 (extracted), and below Q = 25 (tt,
+ss_cold, ss_hot) the two agree within 2.5%. The noise bench itself now integrates its density by the trapezoid rule on
+500 points a decade, which reads a tank's analytic noise within 0.5% up to Q = 80 (tests/test_noise_bench.py), and
+gives 1.048 mVrms at ff_hot extracted (sim noise ff_hot).
 
 CM window at the crest of 300 mVpp
 ----------------------------------

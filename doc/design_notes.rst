@@ -313,3 +313,51 @@ period in place of 128 gave 0.26 dB less rejection at tt (23.64 against 23.91 dB
 
 The `.ci/run` of commit 3550073 on a clean clone then took 58 min 18 s on two cores, with 3059 s in the filter's
 rows (runs/signoff.md), within the 60 minutes but with little to spare.
+
+Fresh clone: the trim deck had no meaqf_int2
+--------------------------------------------
+`make trim` on a fresh clone stopped with "unknown subckt ... meaqf_int2". Once meaqf_int2 was netlisted on its own
+(top level only, for LVS), the cell list from which meaqf/review.py builds decks outside signoff still named only the
+leaf cells, so `make trim` and `make review` had no meaqf_int2, and the qsweep bench of `make qtemp` did not list it
+either. `make qtemp`, `make crossings` and `make review` also did not build the GDS that every `signoff sim` of the
+filter needs once meaqf_int2 has a layout key, and a failed `make qtemp` wrote its error, with absolute paths, over
+runs/q_temperature.md. CI ran none of these targets. The cell lists now name meaqf_int2, the three targets depend on
+the layout, a record names files from the project's root and is left as it was when no run simulated the filter,
+and `.ci/run` runs `make trim` after `make test`.
+
+Operating points of the trim on mismatch samples
+------------------------------------------------
+With ten mismatch samples at ss_hot (`signoff sim signoff/meaqf.toml trim --corner ss_hot --samples 10`, extracted
+meaqf_int2, commit 6333434), 8 of 10 trims failed: the operating point at q = 7 and below went through gmin stepping,
+source stepping ("singular matrix" at an rppd node of meaqf_int2) and then ngspice's transient start, which the
+bench rightly refuses. Every point of the search started from a nodeset taken at the mid codes, and each code
+changes the DC voltage of its own switch nodes in the f0 banks and the Cc array by up to vdd, so Newton's first
+steps went far off and most points fell back on gmin stepping, whose last step, to no gmin at all, failed once the
+largest q bit was off. A 1 GOhm shunt from every node to ground (ngspice's rshunt) removed the failure, while 1 GOhm
+from every net of every cell did not, so the nodes that lose Newton are inside the kit's devices; none of this was
+changed in the circuit. A dc sweep that turned the q bits off one step at a time from a solved point reached the same
+operating point that the transient start had found, to within 1 uV. The trim now carries every operating point over
+from the nearest one solved by dc sweeps, each step starting from the last: the code bits by a blend source in the
+bench fixture, the supply by the same blend and the temperature by a dc sweep of temp, and the end of the sweep
+seeds the point as a nodeset. Every mismatch sample at ss_hot then trims (same command, this revision).
+
+The noise bench read low at high Q
+----------------------------------
+The noise bench took ngspice's integrated onoise_total, and ngspice integrates each frequency step of a density as a
+power law, which underflows to zero where the log-log slope exceeds about 56. The flanks of a peak with Q above about
+27 are that steep, so the bench read 0.596 mVrms on the schematic and 0.783 mVrms extracted at ff_hot, against 1.105
+and 1.048 mVrms by the trapezoid rule (review bench noise_split, runs/noise_ff_hot.md). The schematic's figure was
+the lower one because its peak fell where more steps were lost. A parallel tank at Q = 40 shows the same loss
+against kT/C. The noise bench now integrates the density by the trapezoid rule on 500 points a decade, which
+tests/test_noise_bench.py holds to 0.5% of a tank's analytic noise at Q = 10, 40 and 80. The noise row, met before
+only by this error, is not met at ff_hot (1.048 mVrms extracted, `signoff sim signoff/meaqf.toml noise --corner
+ff_hot`), and stays in signoff/pending.
+
+V1's CM loop runs out of range on a mismatch sample at ss_hot
+-------------------------------------------------------------
+Sample 9 of the ten at ss_hot trims at 1.2 V and 27 C (f = 95, q = 2), but at 1.08 V and 70 C reads Q = 6.5 and f0 =
+293 kHz. A dc sweep of the supply from 1.2 V to 1.08 V at 70 C shows V1's CM falling smoothly below vcm from about
+1.11 V, as cmc1 and the cmc of meaqf_int2 reach 0 V and the CM sinks turn off: the output sources can no longer hold
+the CM up, so the CM window, already spent at ss_hot, closes on this sample. It is the same operating point whether
+the supply or the temperature is moved first. No fix is made here, since the window belongs to the work on Q's
+margin; the row q_mismatch_ss_hot stays in signoff/pending with it.

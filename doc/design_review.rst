@@ -39,8 +39,9 @@ results of the first table were taken again on the revised circuit.
      - serious
      - C of 13 pF per side, F at most 6, untrimmed Q at most 45.
      - benches ota_noise and noise
-     - Met. F is 11.4 at tt (review), above the budget of 6 and listed, but the untrimmed Q at mid codes is at
-       most 42.6 (ff_hot) and the noise 0.53 to 0.80 mVrms over the five corners (signoff run).
+     - F is 11.4 at tt (review), above the budget of 6 and listed. The noise bench read 0.53 to 0.80 mVrms over
+       the five corners (signoff run), but it read low above Q = 27: the row is not met at ff_hot (review of the
+       landing of the drawn block).
    * - One CMFB cell cannot close V3's loop
      - V3 has under 1 pF of CM load, so the shared cell crosses over some 70 times higher, near 1 degree of margin.
      - serious
@@ -248,11 +249,11 @@ with that corner's own supply and temperature.
    * - R3. Mid-code Q at ff above the plan's 45
      - Noise is taken at mid codes, where Q is 45 to 48 at ff; estimated 0.88 to 0.91 mVrms.
      - minor
-     - None: the noise row is met with room.
+     - None: the noise row was read as met with room.
      - noise row at ff_hot
      - 0.51 mVrms at ff_hot with a mid-code Q of 47 (sim noise ff_hot, on the 7.0 uA cut of the revised circuit,
-       whose commit is not in the history); every corner in the
-       signoff run.
+       whose commit is not in the history). That bench read low above Q = 27, and the finding stands: see the
+       review of the landing of the drawn block.
    * - Q drifts after trim
      - The first cut, trimmed at tt, read Q = 1116 at 70 C and 1.08 V and was unstable at 70 C and 1.32 V.
      - serious
@@ -263,3 +264,65 @@ with that corner's own supply and temperature.
      - Q from 31.1 to 38.9 and f0 from 448.9 to 460.9 kHz at the trimmed codes over 0 C to 70 C and 1.08 V to
        1.32 V for tt, ss and ff
        (runs/q_temperature.md, doc/q_temperature.png).
+
+Review of the landing of the drawn block
+----------------------------------------
+
+The landing of the drawn meaqf_int2 (commit 6333434) was reviewed by running what CI did not: the README's commands
+on a fresh clone, the trim on ten mismatch samples at ss_hot and ff_cold, the noise at ff_hot in both views, and
+slips of the drawn block alone. The findings below are from the extracted meaqf_int2 unless the schematic is named.
+``sim BENCH CORNER`` is ``signoff sim signoff/meaqf.toml BENCH --corner CORNER`` on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 6 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - The README's first command fails on a fresh clone
+     - `make trim` stops with "unknown subckt ... meaqf_int2"; `make qtemp` and `make crossings` fail the same way
+       or for want of the GDS, and a failed `make qtemp` overwrote its record with absolute paths.
+     - serious
+     - The decks outside signoff list meaqf_int2, the targets build the layout, records name files from the root
+       and are kept when nothing simulated (design notes).
+     - `.ci/run` runs `make trim`; tests of meaqf.review_runs
+     - `make trim` passes in `.ci/run` on a clean clone (runs/signoff.md).
+   * - The trim finds no DC operating point on most mismatch samples at ss_hot
+     - 8 of 10 samples at ss_hot fail at q = 7 and below, where gmin and source stepping fail and only ngspice's
+       transient start reaches a point; 4 of 10 on the schematic, 1 of 10 at ff_cold.
+     - serious
+     - Every operating point is carried over from the nearest one solved by dc sweeps of the code bits, the
+       supply and the temperature; the transient start still fails the run.
+     - rows q_mismatch_ss_hot and q_mismatch_ff_cold; tests of meaqf.trim with the stand-in filter
+     - Every sample at ss_hot trims (sim trim ss_hot with 10 samples). The rows' figures are in signoff/pending.
+   * - A mismatch sample loses V1's CM loop at 1.08 V and 70 C
+     - Sample 9 at ss_hot trims at 1.2 V and 27 C but reads Q = 6.5 and f0 = 293 kHz at ss_hot, with cmc1 at 0 V.
+     - serious
+     - None yet: the CM window at ss_hot is spent, and its mend belongs to the work on Q's margin.
+     - row q_mismatch_ss_hot
+     - Open, in signoff/pending.
+   * - The noise at ff_hot is lower on the schematic than extracted, at a higher Q
+     - 0.596 mVrms at Q 40.4 (schematic) against 0.783 at Q 36.5 (extracted), while ff_cold reads 0.689 at Q 34.2.
+     - serious
+     - No element of the layout does it. The bench read ngspice's own integral, which drops the flanks of a peak
+       above Q = 27. The bench now integrates by the trapezoid rule; the split by device is in doc/budget.rst.
+     - review bench noise_split (runs/noise_ff_hot.md); tests/test_noise_bench.py; noise row
+     - 1.105 mVrms (schematic) and 1.048 mVrms (extracted) at ff_hot, above the noise row's 1 mVrms: open, in
+       signoff/pending. Gm1, Gm2 and Gm4 give 95% of it, mirror and tails first.
+   * - No slip of the drawn block alone is caught
+     - The Cc array is symmetric between sp and sn, so layout_cc_swap exchanges nothing.
+     - serious
+     - A second layout fault, layout_mirror_gate: the p half's output-side mirror device gated from gn.
+     - fault layout_mirror_gate of signoff/meaqf_int2.toml
+     - Caught by LVS, with DRC still clean (`signoff run signoff/meaqf_int2.toml --only faults`); layout_cc_swap
+       stays a listed miss.
+   * - The level shift's resistance in doc/layout.rst
+     - gp and gn were given as behind 336 kOhm, while Rlsp and Rlsn are 0.5 um by 336.5 um of rppd.
+     - minor
+     - About 175 kOhm at 260 Ohm/sq (res_typ).
+     - doc/layout.rst
+     - Corrected.

@@ -25,10 +25,11 @@ PMOS                  Mqop, Mtp, the input pair, Mtn, Mqon
 output sources        Mpop and Mpon, split into four and three fingers and crossed between two rows
 ====================  ===========================================================================================
 
-Each device keeps the schematic's finger count and finger width. The level-shift chains end straight above the
-sinks Mgp and Mgn, which sit beside the mirror quad, so that gp and gn, which lie behind 336 kOhm, stay short. Every net has its own Metal3 track in the channels
-between the rows, fed by Metal2 drops, and nets that use two channels are joined by Metal4. The Cc array uses
-Metal3 to TopMetal2 and the amplifier Metal1 to Metal4.
+Each device keeps the schematic's finger count and finger width. The level-shift resistors Rlsp and Rlsn are rppd
+0.5 um wide and 336.5 um long, about 175 kOhm at the kit's 260 Ohm per square (res_typ). Their gp and gn ends lie
+straight above the sinks Mgp and Mgn, which sit beside the mirror quad, so that gp and gn stay short. Every net has
+its own Metal3 track in the channels between the rows, fed by Metal2 drops, and nets that use two channels are
+joined by Metal4. The Cc array uses Metal3 to TopMetal2 and the amplifier Metal1 to Metal4.
 
 The outputs and the q code leave the channel on Metal2 at the bottom edge. sp and sn run on Metal3 out of the
 amplifier, up the channel on two Metal4 lines 0.5 um apart, and into the array on Metal3. The other ports are Metal3
@@ -114,7 +115,7 @@ outp, outn          52.6, 43.5   16.6, 15.9  outp crosses the amplifier to reach
 sp, sn              342, 337     82, 77      127 fF between them, which adds 4% to the 3.08 pF fixed part
 cmc                 24.1         14.1        the gates of the 1 um sink fingers take about 15 fF of it
 m (CMFB mirror)     19.5         11.5
-gp, gn              19.4, 20.5   13.1, 12.4  behind the 336 kOhm level shift, so every fF adds lag
+gp, gn              19.4, 20.5   13.1, 12.4  behind the 175 kOhm level shift, so every fF adds lag
 dp, dn              27.2, 25.2   6.0, 5.2    10 fF of each to s1 or s2, mostly inside the input pair
 s1, s2              52.1, 52.4   11.2, 10.0
 x4, y4              292, 291     68, 69      the largest bit's bottom plates
@@ -128,8 +129,21 @@ Checks
 ------
 ``signoff run signoff/meaqf_int2.toml`` runs the kit's KLayout DRC deck (zero errors), LVS against
 ``build/lvs/meaqf_int2.spice`` (int2 and its three cells), the extraction, and the CM loop of meaqf_int2 alone
-(bench int2_cmfb). The planted layout fault exchanges sp and sn where the channel joins the array. The array is
-symmetric between sp and sn (x and y, and the two halves of the fixed part, trade places), so the exchanged wiring is
-the same circuit, LVS matches it, and the fault is a listed miss in signoff/pending. A second fault moves Cc to the
-diode side in the schematic of meaqf_ota alone (cc_on_diode_side_schematic), and LVS catches the drawn block that no
-longer matches it. The same slip made in the layout script too is a fault of the filter, caught by function_tt.
+(bench int2_cmfb). Three faults are planted in copies of the project. The results below are from
+``signoff run signoff/meaqf_int2.toml --only faults``.
+
+==========================  ==================================================  ====================================
+Fault                       Slip                                                Result
+==========================  ==================================================  ====================================
+layout_mirror_gate          both fingers of Mmop take gn in place of gp in the  caught by LVS
+                            gate list of the mirror quad (layout script)
+layout_cc_swap              sp and sn exchanged where the channel joins the     missed, listed in signoff/pending
+                            array (layout script)
+cc_on_diode_side_schematic  Cc moved to the diode side in the schematic of      caught by LVS
+                            meaqf_ota alone
+==========================  ==================================================  ====================================
+
+With layout_mirror_gate, gp gates one mirror device and gn three, against two each in the schematic, so LVS reports
+both level-shift nets as unmatched. The Cc array is symmetric between sp and sn (x and y, and the two halves of the
+fixed part, trade places), so the wiring of layout_cc_swap is the same circuit and LVS matches it. The slip of
+cc_on_diode_side_schematic made in the layout script too is a fault of the filter, caught by function_tt.

@@ -8,8 +8,9 @@ from pathlib import Path
 from meaqf import measure
 from meaqf.trim import F_TARGET, QINV_TARGET, ROOT, Corner, Conditions, Trim
 
+# meaqf_int2 is netlisted alone, its cells come from their own netlists
 CELLS = ('meaqf_bias', 'meaqf_vcm', 'meaqf_ota', 'meaqf_ota_damp', 'meaqf_cmfb', 'meaqf_cmfb3', 'meaqf_ccarray',
-         'meaqf_capbank')
+         'meaqf_capbank', 'meaqf_int2')
 CORNERS = {'tt': ('tt', 'typ', 1.2, 27.0), 'ss_cold': ('ss', 'wcs', 1.08, 0.0), 'ff_hot': ('ff', 'bcs', 1.32, 70.0)}
 
 
@@ -65,8 +66,7 @@ def reversed_cmfb(out):
     corner = write_corner(copy / 'build/run', 'tt', root=copy)
     environment = {**os.environ, 'SIGNOFF_HEADER': str(corner.header), 'SIGNOFF_NETLIST': str(corner.netlist),
                    'SIGNOFF_DIR': str(corner.folder), 'SIGNOFF_VDD': '1.2', 'SIGNOFF_TEMP': '27',
-                   'MEAQF_NETLISTS': os.pathsep.join(str(copy / f'build/netlists/{name}.spice')
-                                                     for name in ('meaqf_int2', 'meaqf_biquad'))}
+                   'MEAQF_NETLISTS': str(copy / 'build/netlists/meaqf_biquad.spice')}
     result = subprocess.run([sys.executable, '-m', 'meaqf.powerup'], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     caught = result.returncode != 0 and 'settle_us' not in result.stdout

@@ -115,6 +115,11 @@ def view(texts):
     return ', '.join(sorted(seen)) or 'unknown'
 
 
+def relative(text, root=ROOT):
+    # records name the project's files from its root, so that they read the same in every clone
+    return text.replace(f'{root}/', '')
+
+
 def shown(path):
     try:
         return path.resolve().relative_to(ROOT)
@@ -172,7 +177,7 @@ def qtemp_report(runs, known):
     rows = []
     for run, sweep in sweeps:
         corner = known.get(run.corner, {})
-        trimmed = 'done' if sweep.status == 'ok' else f'{sweep.status}: {sweep.reason}'
+        trimmed = 'done' if sweep.status == 'ok' else f'{sweep.status}: {relative(sweep.reason)}'
         codes = [str(code) for code in sweep.codes] if sweep.codes and sweep.status == 'ok' else ['', '']
         offsets = ' to '.join(f'{value:.3g}' for value in sweep.offsets_mv)
         rows.append([run.corner, corner.get('process', ''), passives(corner), trimmed, *codes, offsets])
@@ -181,7 +186,8 @@ def qtemp_report(runs, known):
     for run, sweep in sweeps:
         lines += ['', f'## {run.corner}', '']
         if not sweep.points:
-            lines.append(f'No sweep. The {"trim" if sweep.status == "trim failed" else "run"} failed: {sweep.reason}')
+            lines.append(f'No sweep. The {"trim" if sweep.status == "trim failed" else "run"} failed: '
+                         f'{relative(sweep.reason)}')
             continue
         header = ['Temperature (C)']
         for vdd in qsweep.SUPPLIES:
@@ -197,7 +203,9 @@ def qtemp_report(runs, known):
         notes = [f'{vdd:g} V, {temp:g} C: {note}' for (vdd, temp), (_, _, note) in sorted(sweep.points.items()) if note]
         if notes:
             lines += [''] + [f'- {note}' for note in notes]
-    return '\n'.join(lines) + '\n', sum(sweep.status != 'ok' for _, sweep in sweeps)
+    # a sweep whose bench read V3's offset simulated the filter, even where its trim then failed
+    measured = sum(bool(sweep.offsets_mv) for _, sweep in sweeps)
+    return '\n'.join(lines) + '\n', sum(sweep.status != 'ok' for _, sweep in sweeps), measured
 
 
 def read_report(text):
@@ -260,7 +268,7 @@ def crossings_report(runs, known):
     lines += table(['Corner', 'Process', 'Passives', 'Supply (V)', 'Temperature (C)'],
                    [[name, known[name].get('process', ''), passives(known[name]), f'{known[name]["vdd"]:g}',
                      f'{known[name]["temp"]:g}'] for name in CROSSING_CORNERS])
-    failed = 0
+    failed = measured = 0
     for bench in CROSSING_BENCHES:
         results = {run.corner: summary(run.text, bench, run.corner) for run in runs if run.bench == bench}
         names = list(dict.fromkeys(name for values, _ in results.values() if values for name in values))
@@ -269,11 +277,13 @@ def crossings_report(runs, known):
         if not rows:
             rows = [['(none)'] + ['failed'] * len(results)]
         lines += ['', f'## {bench}', ''] + table(['Figure', *results], rows)
-        faults = [f'- {corner}: failed, {fault}' for corner, (values, fault) in results.items() if values is None]
+        faults = [f'- {corner}: failed, {relative(fault)}' for corner, (values, fault) in results.items()
+                  if values is None]
         failed += len(faults)
+        measured += len(results) - len(faults)
         if faults:
             lines += [''] + faults
-    return '\n'.join(lines) + '\n', failed
+    return '\n'.join(lines) + '\n', failed, measured
 
 
 def main(argv=None):
@@ -286,10 +296,19 @@ def main(argv=None):
         known = corners()
         runs = qtemp_runs(args.build) if args.report == 'qtemp' else crossing_runs(args.build, known)
         run_all(runs)
-        text, failed = (qtemp_report if args.report == 'qtemp' else crossings_report)(runs, known)
+        text, failed, measured = (qtemp_report if args.report == 'qtemp' else crossings_report)(runs, known)
     except (ReportError, tomllib.TOMLDecodeError) as error:
         print(f'error: {error}', file=sys.stderr)
         return 2
+    # a record keeps what the design did, failures too, but a run in which nothing simulated (a missing netlist or
+    # tool) says nothing of the design, so it goes to the build folder and leaves the record as it was
+    if not measured:
+        kept = args.build / args.out.name
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        kept.write_text(text)
+        print(f'error: no run simulated the filter, so {args.out} is left as it was; the report is {kept}',
+              file=sys.stderr)
+        return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
     print(f'wrote {args.out}: {failed} of {len(runs)} runs failed' if failed else f'wrote {args.out}')

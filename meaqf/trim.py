@@ -5,7 +5,7 @@ from pathlib import Path
 
 from meaqf import measure
 from meaqf.search import EndError, search
-from meaqf.spice import Session
+from meaqf.spice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ('build/netlists/meaqf_biquad.spice',)
@@ -20,7 +20,7 @@ F_CODES, Q_CODES = (0, 255), (0, 31)
 # the second f search looks this many codes either side of the first one's code before it searches the whole range
 F_BRACKET = 4
 
-# The same draw rebuilds the same circuit at every reset, so the two operating points agree to the last digits.
+# The same draw rebuilds the same circuit at every load, so the two operating points agree to the last digits.
 # A new draw moves V3's offset by millivolts, and 20 uV stays clear of both.
 OFFSET_TOLERANCE = 20e-6
 
@@ -28,6 +28,9 @@ OFFSET_TOLERANCE = 20e-6
 COARSE = (150e3, 1.5e6, 30)
 FINE_SPAN, FINE_POINTS = 0.02, 41
 REFINE = 3
+# steps of the dc sweeps that carry an operating point to other codes, supply or temperature
+BLEND_STEPS = 20
+TEMP_STEPS = 20
 
 
 class BenchError(RuntimeError):
@@ -79,93 +82,164 @@ def cell_netlists(environ=os.environ):
     return paths
 
 
-def write_deck(corner, name, netlists, nodeset=None, save=True):
-    # the start deck saves every node, for the nodeset; the others only the outputs and V3
+def write_deck(corner, name, netlists, conditions, parameters, nodeset=None, save=True):
+    # The conditions and parameters are set in the deck itself, so that a load alone builds the circuit: vdd follows
+    # the header and comes before every use, the codes follow the fixture's defaults. Every node is saved where the
+    # operating point is kept for later points, else only the outputs and V3.
     fixture = ROOT / FIXTURE
     if not fixture.is_file():
         raise BenchError(f'no fixture {fixture}')
-    lines = [f'MEAQF {name} bench', f'.include {corner.header}', f'.include {corner.netlist}']
+    settings = ' '.join(f'{key}={value:.9g}' for key, value in parameters.items())
+    lines = [f'MEAQF {name} bench', f'.include {corner.header}', f'.param vdd={conditions.vdd:.9g}',
+             f'.include {corner.netlist}']
     lines += [f'.include {path}' for path in netlists]
-    lines += [f'.include {fixture}', '.option method=gear reltol=1e-4']
+    lines += [f'.include {fixture}', '.option method=gear reltol=1e-4', f'.param {settings}',
+              f'.temp {conditions.temp:.9g}']
     if nodeset is not None:
         lines += [f'.include {nodeset}']
     if save:
         lines += ['.save v(outp) v(outn) v(xdut.v3p) v(xdut.v3n)']
     lines += ['.end']
-    suffix = '_start' if not save else '_search' if nodeset is not None else ''
-    deck = corner.folder / f'{name}{suffix}.sp'
+    deck = corner.folder / f'{name}.sp'
     deck.write_text('\n'.join(lines) + '\n')
     return deck
 
 
-def code_sources(fcode, qcode, vdd):
-    # the fixture's code sources, each at vdd for a one
-    bits = [(f'vf{bit}', fcode >> bit & 1) for bit in range(8)] + [(f'vq{bit}', qcode >> bit & 1) for bit in range(5)]
-    return {source: vdd * value for source, value in bits}
+def code_bits(fcode, qcode):
+    return [fcode >> bit & 1 for bit in range(8)] + [qcode >> bit & 1 for bit in range(5)]
+
+
+@dataclass(frozen=True)
+class Point:
+    conditions: Conditions
+    fcode: int
+    qcode: int
+
+    def __str__(self):
+        return f'f = {self.fcode}, q = {self.qcode}, {self.conditions.vdd:g} V, {self.conditions.temp:g} C'
+
+    def distance(self, other):
+        # codes first, since a code changes only the nodes of its own switches, then supply and temperature
+        bits = sum(a != b for a, b in zip(code_bits(self.fcode, self.qcode), code_bits(other.fcode, other.qcode)))
+        return (bits, abs(self.conditions.vdd - other.conditions.vdd) / 0.12
+                + abs(self.conditions.temp - other.conditions.temp) / 70)
 
 
 class Trim:
     def __init__(self, corner, name, netlists=None, log=print):
         self.corner = corner
+        self.name = name
         self.log = log
-        netlists = cell_netlists() if netlists is None else netlists
+        self.netlists = cell_netlists() if netlists is None else netlists
         self.session = Session(corner.folder, seed=corner.seed)
         self.trim_conditions = Conditions(TRIM_VDD, TRIM_TEMP)
-        self.state = None
         self.offset = None
         self.codes = None
         self.loaded = None
-        # peaks at the trim's conditions, by codes: the search deck and the seed give the same peak again
+        # node voltages of every operating point solved so far, by point, in the order solved
+        self.solutions = {}
+        # peaks at the trim's conditions, by codes: the same deck and seed give the same peak again
         self.found = {}
         self.f_slope = None
-        # The search runs at the trim's conditions on a deck whose nodeset is the operating point at the mid codes
-        # there. Other conditions and tones take the plain deck: at ss, 1.08 V and 0 C that nodeset led gmin and
-        # source stepping astray, and ngspice fell back on a transient start that was no DC solution.
-        self.decks = {'start': write_deck(corner, name, netlists, save=False).name,
-                      'plain': write_deck(corner, name, netlists).name}
-        nodeset = self.write_nodeset(corner.folder / f'{name}.nodeset')
-        self.decks['search'] = write_deck(corner, name, netlists, nodeset).name
 
-    def use(self, deck):
-        if self.loaded != deck:
-            self.session.load(self.decks[deck])
-            self.loaded = deck
-            self.state = None
+    def nearest(self, point, same_conditions=False):
+        known = [(other.distance(point), -order, other) for order, other in enumerate(self.solutions)
+                 if not same_conditions or other.conditions == point.conditions]
+        return min(known)[2] if known else None
 
-    def write_nodeset(self, path):
-        # Every operating point of the search then starts from the one at the mid codes, and Newton converges in tens
-        # of iterations in place of some 600 of gmin stepping; the nodeset only starts the iteration, so each point
-        # is still solved to the deck's tolerances.
-        self.set(self.trim_conditions, F_MID, Q_MID, deck='start')
-        self.session.command('op')
-        nodes = [name for name in self.session.names() if '#' not in name and not name.startswith(('@', 'i('))]
-        if not nodes:
-            raise BenchError('the operating point at the mid codes gave no node voltages for the nodeset')
-        lines = [f'.nodeset v({name})={float(self.session.vector(name)[0]):.12g}' for name in nodes]
-        path.write_text('* written by meaqf.trim from the operating point at the mid codes, 1.2 V and 27 C\n'
-                        + '\n'.join(lines) + '\n')
+    def write_nodeset(self, values, origin):
+        path = self.corner.folder / f'{self.name}.nodeset'
+        lines = [f'.nodeset v({node})={value:.12g}' for node, value in values.items()]
+        path.write_text(f'* written by meaqf.trim from {origin}\n' + '\n'.join(lines) + '\n')
         return path
 
-    def set(self, conditions, fcode, qcode, parse=False, deck=None, **parameters):
-        if deck is None:
-            deck = 'search' if conditions == self.trim_conditions and not parameters else 'plain'
-        self.use(deck)
-        if not parse and not parameters and self.state == conditions:
-            # only the codes change: the code sources are altered in place, which needs no new parse of the deck
-            for source, value in code_sources(fcode, qcode, conditions.vdd).items():
-                self.session.command(f'alter {source} dc={value:.9g}')
+    def load(self, point, seed=None, toward=None, values=None, **parameters):
+        # seed is the solved point whose node voltages start the operating point (values, with a caption in seed,
+        # stand in for one not solved exactly), toward the point that the blend of a dc sweep leads to
+        toward = toward or point
+        key = (point, seed, toward, tuple(sorted(parameters.items())))
+        if values is None and key == self.loaded:
             return
-        for name, value in {'vdd': conditions.vdd, 'tb_fcode': fcode, 'tb_qcode': qcode, **parameters}.items():
-            self.session.command(f'alterparam {name}={value:.9g}')
-        self.session.command('reset')
-        # reset goes back to the header's .temp, so the temperature is set after it
-        self.session.command(f'option temp={conditions.temp:.9g}')
-        # a tone's parameters stay set after it, so the next change of codes parses the deck again
-        self.state = None if parameters else conditions
+        blend = {'tb_fnext': toward.fcode, 'tb_qnext': toward.qcode, 'tb_vddnext': toward.conditions.vdd}
+        if values is None and not parameters and self.loaded is not None and self.loaded[:2] == (point, seed) \
+                and not self.loaded[3]:
+            # only the blend's target changes, and a reset parses the deck again with the nodeset that it holds
+            for name, value in blend.items():
+                self.session.command(f'alterparam {name}={value:.9g}')
+            self.session.command('reset')
+            self.loaded = key
+            return
+        nodeset = None
+        if seed is not None:
+            origin = f'the operating point at {seed}' if values is None else seed
+            nodeset = self.write_nodeset(self.solutions[seed] if values is None else values, origin)
+        settings = {'tb_fcode': point.fcode, 'tb_qcode': point.qcode, **blend, **parameters}
+        deck = write_deck(self.corner, self.name, self.netlists, point.conditions, settings, nodeset,
+                          save=bool(parameters))
+        self.session.load(deck.name)
+        self.loaded = key if values is None else None
+
+    def voltages(self, index=0):
+        # every node voltage of the plot just run, at one of its points
+        names = [name for name in self.session.names()
+                 if '#' not in name and 'sweep' not in name and not name.startswith(('@', 'i('))]
+        if not names:
+            raise BenchError('the analysis gave no node voltages for a nodeset')
+        return {name: float(self.session.vector(name)[index]) for name in names}
+
+    def sweep(self, command):
+        self.session.command(command)
+        return self.voltages(index=-1)
+
+    def solve(self, point):
+        # Every operating point is carried over from the nearest one solved by dc sweeps, each step starting from the
+        # last: the supply by the blend, then the temperature, then the codes by the blend, and the end of the last
+        # sweep seeds the point itself. Only the first point starts from the fixture's nodeset, through ngspice's
+        # own DC methods. ngspice's transient start is never accepted.
+        origin = self.nearest(point, same_conditions=True) or self.nearest(point)
+        if origin is None:
+            self.load(point)
+            self.session.command('op')
+            self.solutions[point] = self.voltages()
+            return
+        current = origin
+        if point.conditions != origin.conditions:
+            supply = Point(Conditions(point.conditions.vdd, origin.conditions.temp), origin.fcode, origin.qcode)
+            if supply.conditions != origin.conditions:
+                self.load(origin, origin, toward=supply)
+                values = self.sweep(f'dc vblend 0 1 {1 / BLEND_STEPS:.6g}')
+                self.load(supply, f'a supply sweep from {origin}', values=values)
+                self.session.command('op')
+                self.solutions[supply] = self.voltages()
+                current = supply
+            if point.conditions.temp != current.conditions.temp:
+                warm = Point(point.conditions, current.fcode, current.qcode)
+                self.load(current, current)
+                low, high = current.conditions.temp, point.conditions.temp
+                values = self.sweep(f'dc temp {low:.6g} {high:.6g} {(high - low) / TEMP_STEPS:.6g}')
+                self.load(warm, f'a temperature sweep from {current}', values=values)
+                self.session.command('op')
+                self.solutions[warm] = self.voltages()
+                current = warm
+        if (point.fcode, point.qcode) != (current.fcode, current.qcode):
+            self.load(current, current, toward=point)
+            self.solutions[point] = self.sweep(f'dc vblend 0 1 {1 / BLEND_STEPS:.6g}')
+
+    def set(self, conditions, fcode, qcode, **parameters):
+        # a tone's deck keeps only the outputs, and its transient starts from the operating point at its codes
+        point = Point(conditions, fcode, qcode)
+        if point not in self.solutions:
+            self.solve(point)
+        self.load(point, point, **parameters)
 
     def v3_offset(self):
-        # the deck is parsed again, which draws the mismatch again: the same seed must give the same offset
-        self.set(self.trim_conditions, F_MID, Q_MID, parse=True)
+        # The deck is parsed again, which draws the mismatch again: the same seed must give the same offset. Both
+        # readings start from the first operating point at the mid codes, so that they take the same path.
+        point = Point(self.trim_conditions, F_MID, Q_MID)
+        if point not in self.solutions:
+            self.solve(point)
+        self.loaded = None
+        self.load(point, point)
         self.session.command('op')
         return float(self.session.vector('v(xdut.v3p)')[0] - self.session.vector('v(xdut.v3n)')[0])
 

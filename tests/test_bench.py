@@ -168,15 +168,65 @@ def test_function_fails_when_the_corner_oscillates(tmp_path, monkeypatch, capsys
     assert found['rejection_db'][0] < 17
 
 
-def test_trim_starts_every_point_from_the_nodeset_of_the_mid_codes(tmp_path, monkeypatch, capsys):
+def test_every_point_starts_from_the_nearest_operating_point(tmp_path, monkeypatch, capsys):
     setup(tmp_path, monkeypatch)
     status, found, error = run('trim', capsys)
     assert status == 0, error
     nodeset = (tmp_path / 'trim.nodeset').read_text()
     assert re.search(r'(?m)^\.nodeset v\(xdut\.v3p\)=0\.6\d*$', nodeset)
-    assert not re.search(r'#branch', nodeset)
-    assert f'.include {tmp_path / "trim.nodeset"}' in (tmp_path / 'trim_search.sp').read_text()
-    assert "nodeset" not in (tmp_path / "trim.sp").read_text()
+    assert not re.search(r'#branch|sweep', nodeset)
+    deck = (tmp_path / 'trim.sp').read_text()
+    assert f'.include {tmp_path / "trim.nodeset"}' in deck
+    assert re.search(r'(?m)^\.param vdd=1\.2$', deck) and re.search(r'(?m)^\.temp 27$', deck)
+    # the last point is the offset at the mid codes, seeded by the first operating point there
+    assert nodeset.startswith('* written by meaqf.trim from the operating point at f = 128, q = 16, 1.2 V, 27 C')
+    # dc sweeps of the blend carried the search from code to code
+    assert 'No. of Data Rows : 21' in (tmp_path / 'trim.log').read_text()
+
+
+def solved(folder, monkeypatch, points):
+    folder.mkdir()
+    setup(folder, monkeypatch)
+    search = trim.Trim(trim.corner_from_environment(), 'trim', log=lambda text: None)
+    for point in points:
+        search.set(point.conditions, point.fcode, point.qcode)
+    return search.solutions[points[-1]]
+
+
+def test_an_operating_point_carried_over_is_the_one_solved_alone(tmp_path, monkeypatch):
+    # The stand-in's nodes follow the codes and the bias, which follows the supply and temperature, so a point
+    # reached by the sweeps of the blend, the supply and the temperature must read as one solved alone
+    start = trim.Point(trim.Conditions(1.2, 27.0), 128, 16)
+    reference = solved(tmp_path / 'start', monkeypatch, [start])
+    for index, target in enumerate((trim.Point(trim.Conditions(1.2, 27.0), 93, 5),
+                                    trim.Point(trim.Conditions(1.08, 70.0), 93, 5),
+                                    trim.Point(trim.Conditions(1.32, 0.0), 128, 16))):
+        alone = solved(tmp_path / f'alone{index}', monkeypatch, [target])
+        carried = solved(tmp_path / f'carried{index}', monkeypatch, [start, target])
+        assert carried.keys() == alone.keys()
+        changed = [node for node in alone if abs(alone[node] - reference[node]) > 1e-3]
+        assert changed
+        # The blend's own sources keep the start's codes behind the sources that add the change. The stand-in's
+        # integrators sit hundreds of volts off at DC, which Newton leaves within its relative tolerance.
+        for node, value in alone.items():
+            if not re.fullmatch(r'tb_([fq]\da|blend)', node):
+                assert carried[node] == pytest.approx(value, rel=1e-3, abs=1e-6), node
+
+
+def test_a_point_found_only_by_the_transient_start_fails(tmp_path, monkeypatch, capsys):
+    setup(tmp_path, monkeypatch)
+    original = trim.Session.command
+
+    def command(self, text):
+        if text.split()[:1] in (['op'], ['dc']):
+            raise trim.SpiceError(f'{text}: Note: Transient op started')
+        return original(self, text)
+
+    monkeypatch.setattr(trim.Session, 'command', command)
+    status, found, error = run('trim', capsys)
+    assert status == 1
+    assert 'Transient op started' in error
+    assert 'f_code' not in found
 
 
 def test_second_f_search_falls_back_to_the_whole_range(tmp_path, monkeypatch):

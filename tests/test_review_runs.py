@@ -53,8 +53,8 @@ def test_qtemp_report_records_every_process(tmp_path):
         qtemp_run(tmp_path, 'ss', 'error: there is no corner ss\n'),
         qtemp_run(tmp_path, 'ff', 'qsweep ff: the command of bench qsweep exited with 1: qsweep trim failed\n', failed),
     ]
-    text, count = review_runs.qtemp_report(runs, KNOWN)
-    assert count == 2
+    text, count, measured = review_runs.qtemp_report(runs, KNOWN)
+    assert (count, measured) == (2, 2)
     assert f'signoff sim review/meaqf_review.toml qsweep --corner C --out {tmp_path}/C' in text
     assert '| ff | ff | bcs | trim failed: search ended at code 31, an end of 0..31 |' in text
     assert '| ss | ss | wcs | failed: error: there is no corner ss |' in text
@@ -72,7 +72,7 @@ def test_qtemp_report_keeps_a_bench_fault_over_its_table(tmp_path):
     # signoff refused the run though the table says ok, as when the bench never read its netlist
     runs = [qtemp_run(tmp_path, 'tt', 'qsweep tt: the command of bench qsweep never read $SIGNOFF_NETLIST\n',
                       sweep_of('tt', 40))]
-    text, count = review_runs.qtemp_report(runs, KNOWN)
+    text, count, _ = review_runs.qtemp_report(runs, KNOWN)
     assert count == 1
     assert 'failed: the command of bench qsweep never read $SIGNOFF_NETLIST' in text
 
@@ -84,7 +84,7 @@ def test_qtemp_report_keeps_a_bench_fault_over_its_table(tmp_path):
     lambda text: text.replace('Q at 1.08 V', 'Q1').replace('Q at 1.2 V', 'Q2').replace('Q at 1.32 V', 'Q3'),
 ])
 def test_read_report_fails_on_a_garbled_report(tmp_path, change):
-    text, _ = review_runs.qtemp_report([qtemp_run(tmp_path, 'tt', 'qsweep tt: a=1\n', sweep_of('tt', 40))], KNOWN)
+    text = review_runs.qtemp_report([qtemp_run(tmp_path, 'tt', 'qsweep tt: a=1\n', sweep_of('tt', 40))], KNOWN)[0]
     changed = change(text)
     assert changed != text
     with pytest.raises(review_runs.ReportError):
@@ -127,10 +127,10 @@ def test_crossings_report_shows_figures_and_failures(tmp_path):
     original = review_runs.CROSSING_CORNERS, review_runs.CROSSING_BENCHES
     try:
         review_runs.CROSSING_CORNERS, review_runs.CROSSING_BENCHES = ('ff_wcs', 'tt_bcs'), ('ota_port', 'trim')
-        text, failed = review_runs.crossings_report(runs, known)
+        text, failed, measured = review_runs.crossings_report(runs, known)
     finally:
         review_runs.CROSSING_CORNERS, review_runs.CROSSING_BENCHES = original
-    assert failed == 1
+    assert (failed, measured) == (1, 3)
     assert 'The figures are from the schematic netlists.' in text
     assert '| ff_wcs | ff | wcs | 1.32 | 70 |' in text
     assert '| Figure | ff_wcs | tt_bcs |' in text
@@ -162,3 +162,36 @@ def test_run_all_records_output_and_failures(tmp_path):
     assert review_runs.summary(runs[0].text, 'ota_port', 'tt') == ({'go_us': 0.2}, '')
     assert 'could not start' in runs[2].text
     assert (tmp_path / 'b.txt').read_text().endswith('exit 3\n')
+
+
+def test_records_name_files_from_the_root(tmp_path):
+    reason = f'source {review_runs.ROOT}/build/qtemp/tt/spec/qsweep.sp: unknown subckt'
+    failed = qsweep.Sweep(corner='tt', status='failed', reason=reason)
+    text = review_runs.qtemp_report([qtemp_run(tmp_path, 'tt', 'no summary\n', failed)], KNOWN)[0]
+    assert 'source build/qtemp/tt/spec/qsweep.sp: unknown subckt' in text
+    assert str(review_runs.ROOT) not in text
+
+
+def test_a_run_that_simulated_nothing_leaves_the_record(tmp_path, monkeypatch):
+    record = tmp_path / 'runs/q_temperature.md'
+    record.parent.mkdir()
+    record.write_text('the last record\n')
+    failed = qsweep.Sweep(corner='tt', status='failed', reason='unknown subckt meaqf_int2')
+
+    def broken(runs, workers=3):
+        for run in runs:
+            run.text, run.status = 'qsweep tt: the command of bench qsweep exited with 1\n', 1
+            run.out.mkdir(parents=True, exist_ok=True)
+        return runs
+
+    monkeypatch.setattr(review_runs, 'run_all', broken)
+    monkeypatch.setattr(review_runs, 'qtemp_result', lambda run: failed)
+    assert review_runs.main(['qtemp', str(record), '--build', str(tmp_path / 'build')]) == 1
+    assert record.read_text() == 'the last record\n'
+    assert 'unknown subckt meaqf_int2' in (tmp_path / 'build/q_temperature.md').read_text()
+
+    # a trim that failed after the filter simulated is a result, and goes into the record
+    monkeypatch.setattr(review_runs, 'qtemp_result', lambda run: qsweep.Sweep(
+        corner=run.corner, status='trim failed', reason='search ended at code 0', offsets_mv=(0.2,)))
+    assert review_runs.main(['qtemp', str(record), '--build', str(tmp_path / 'build')]) == 1
+    assert 'trim failed: search ended at code 0' in record.read_text()

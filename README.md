@@ -93,11 +93,17 @@ Every row met on the schematic is met with the extracted meaqf_int2. level_gain 
 and the next stage's inputs, keeps at least 55 deg of margin at every corner on the extracted netlist (int2_cmfb,
 runs/signoff.md).
 
-One figure moves by more than a tenth of its window: the noise at ff_hot rises from 0.596 to 0.783 mVrms. The noise
-bench runs at the mid codes, where Q at ff_hot is the highest of the corners (42.6 on the schematic), and the extra
-lag of the extracted OTA raises it further, which most likely explains the rise, though no run has separated it. The
-first complete layout raised Q at ss_hot to 40.9 and the gain there to 2.07 dB, which the routes of 318e97a mended
-(doc/design_notes.rst).
+The noise row of these tables is not a valid figure. The noise bench of commit 3550073 read ngspice's own integral,
+which drops the flanks of a peak above Q = 27, and so read 0.596 mVrms at ff_hot on the schematic and 0.783 mVrms
+extracted. By the trapezoid rule, which the bench now uses, the noise at ff_hot is 1.105 mVrms on the schematic and
+1.048 mVrms extracted (review bench noise_split, runs/noise_ff_hot.md), above the row's 1 mVrms, and the row stands
+in signoff/pending. Gm1, Gm2 and Gm4 give 95% of it (doc/budget.rst). The first complete layout raised Q at ss_hot to
+40.9 and the gain there to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst).
+
+Ten mismatch samples at ss_hot and at ff_cold are held to the Q row as two rows of the project's own configuration
+(q_mismatch_ss_hot, q_mismatch_ff_cold). At ss_hot one sample loses V1's CM loop at 1.08 V and 70 C and reads Q = 6.5,
+and another reads 41.4 (`signoff sim signoff/meaqf.toml trim --corner ss_hot --samples 10`, extracted), so that row
+stands in signoff/pending with the figures of the last sign-off run.
 
 The untrimmed Q at mid codes runs from 20.8 (ss_cold) to 42.6 (ff_hot), and the untrimmed f0 from 400.6 kHz to
 571.4 kHz (trim bench of the schematic sign-off run of commit e0d9a13). Held at its trimmed codes, Q stays between 31.1 and 38.9 and f0 between 448.9 and
