@@ -109,10 +109,18 @@ def summary(text, bench, corner):
     return values, ''
 
 
-def view(texts):
-    seen = {name for text in texts for key, name in VIEWS.items()
-            if any(line.startswith(f'Not a sign-off. {key}') for line in text.splitlines())}
-    return ', '.join(sorted(seen)) or 'unknown'
+def view(runs):
+    # signoff names the cells that stay schematics, and a drawn cell's netlist in a run's folder says whether it was
+    # extracted
+    seen = {name for run in runs for key, name in VIEWS.items()
+            if any(line.startswith(f'Not a sign-off. {key}') for line in run.text.splitlines())}
+    drawn = sorted({path.stem for run in runs for path in run.out.glob('netlists/*.spice')
+                    if not path.name.endswith('.schematic.spice')
+                    and 'extracted' in path.read_text(errors='replace').partition('\n')[0]})
+    if drawn:
+        others = " with the other cells' schematics" if 'schematic' in seen else ''
+        return f'the extracted {", ".join(drawn)}{others}'
+    return f'the {", ".join(sorted(seen)) or "unknown"} netlists'
 
 
 def relative(text, root=ROOT):
@@ -171,7 +179,7 @@ def qtemp_report(runs, known):
     lines = ['# Q against temperature', '',
              'The filter is trimmed once at 1.2 V and 27 C at each process, as the trim bench does, and then held at '
              'those codes while f0 and the signed Q are read at each supply and temperature below. A negative Q means '
-             f'that the filter oscillates. The figures are from the {view(run.text for run in runs)} netlists.', '',
+             f'that the filter oscillates. The figures are from {view(runs)}.', '',
              f'Written by `make qtemp`, which runs `signoff sim {REVIEW} qsweep --corner C --out {build}/C` for C in '
              + ', '.join(run.corner for run in runs) + '.', '']
     rows = []
@@ -259,8 +267,8 @@ def crossings_report(runs, known):
     build = shown(runs[0].out.parent.parent) if runs else 'build/crossings'
     lines = ['# Crossing corners', '',
              'The shortest block benches and the trim bench are run once at each crossing of process, passives, '
-             'supply and temperature below, which the sign-off corners leave out. The figures are from the '
-             f'{view(run.text for run in runs)} netlists.', '',
+             'supply and temperature below, which the sign-off corners leave out. The figures are from '
+             f'{view(runs)}.', '',
              f'Written by `make crossings`, which runs `signoff sim {REVIEW} BENCH --corner CORNER --samples 0 '
              f'--at vdd=VDD --at temp=TEMP --out {build}/BENCH/CORNER` for every bench and corner, three at a time. '
              'The supply and temperature are those of the corner, given again so that the trim bench runs once '

@@ -195,3 +195,15 @@ def test_a_run_that_simulated_nothing_leaves_the_record(tmp_path, monkeypatch):
         corner=run.corner, status='trim failed', reason='search ended at code 0', offsets_mv=(0.2,)))
     assert review_runs.main(['qtemp', str(record), '--build', str(tmp_path / 'build')]) == 1
     assert 'trim failed: search ended at code 0' in record.read_text()
+
+
+def test_view_names_an_extracted_cell(tmp_path):
+    text = 'Not a sign-off. Schematic of meaqf_bias, meaqf_ota; runs in x\n'
+    runs = [Run('trim', corner, [], tmp_path / corner, text, 0) for corner in ('tt', 'ss')]
+    assert review_runs.view(runs) == 'the schematic netlists'
+    folder = tmp_path / 'ss/netlists'
+    folder.mkdir(parents=True)
+    (folder / 'meaqf_ota.schematic.spice').write_text('* extracted in name only\n')
+    assert review_runs.view(runs) == 'the schematic netlists'
+    (folder / 'meaqf_int2.spice').write_text('* meaqf_int2, extracted by Magic\n.subckt meaqf_int2 a b\n')
+    assert review_runs.view(runs) == "the extracted meaqf_int2 with the other cells' schematics"
