@@ -226,17 +226,18 @@ Q terms
      - sim ota_port tt, summed by hand
    * - q code chosen by the trim at 1.2 V, 27 C
      - three steps to spare at each end
-     - 10 at tt, 5 at ss, 17 at ff
+     - 7 at tt, 2 at ss, 14 at ff with the extracted meaqf_int2
      - trim bench at each corner, signoff run
    * - 1/Q drift at the trimmed codes, 0 C to 70 C, 1.08 V to 1.32 V
      - +/-0.0045 less half a step
-     - Q from 31.1 to 38.9 over tt, ss and ff, 1/Q from 0.0257 to 0.0322 around the 0.0289 aimed at
+     - Q from 31.3 to 39.1 over tt, ss and ff, 1/Q from 0.0256 to 0.0319 around the 0.0289 aimed at
      - make qtemp (runs/q_temperature.md)
 
 The OTA's own lag is about 0.75 degrees at 455 kHz, so the fixed Cc, about 3.1 pF floating between sp and sn, carries
 a lead of about 3 degrees that also covers the V3 pole. That lead follows rppd times cap_cmim and so moves by about a
 fifth with the passive corner, which sets the untrimmed spread of 1/Q. The step of 149 fF covers that spread with
-the trim's codes between 5 and 17.
+the trim's codes between 2 and 14 with the extracted meaqf_int2 (make qtemp, runs/q_temperature.md), so ss keeps two
+steps to the low end of the array, and a mismatch sample at ss_hot trims at q = 1.
 
 Level and current
 -----------------

@@ -84,8 +84,8 @@ results of the first table were taken again on the revised circuit.
      - Targets at the centres (1/Q = 0.02886, 455.8 kHz), a search that compares the neighbouring code, a fixed
        part of Cc.
      - review run sweep (both codes around the trim's choice at tt)
-     - Agree: in a sweep of f = 137 to 143 and q = 7 to 13 at tt the nearest pair is f = 140, q = 10, the
-       trim's own choice (review, runs/code_sweep_tt.txt).
+     - Agree: in a sweep of f = 136 to 142 and q = 6 to 12 at tt on the schematic the nearest pair is f = 139,
+       q = 9, the trim's own choice (review on commit 93b0971, runs/code_sweep_tt.txt).
    * - HD3 formula three times too high
      - x^2/4 in place of x^2/12.
      - minor
@@ -156,7 +156,7 @@ with that corner's own supply and temperature.
      - The mirror gates sit one rppd below the diode-side drain, which a PTAT 1 uA sink pulls through; vbc from a
        replica of one cascode finger over a PTAT drop.
      - bench headroom (diode-side cascode and mirror at the crest, every corner); crossing ff_low_hot
-     - The diode-side cascode keeps 54 mV at ff_hot and 51 mV at ff, 1.08 V, 70 C (sim headroom ff_hot,
+     - The diode-side cascode keeps 70 mV at ff_hot and 67 mV at ff, 1.08 V, 70 C (sim headroom ff_hot,
        runs/crossings.md). The mirror devices sit up to 24 mV inside triode at the crest at the bcs crossings
        (16 mV at ff, 1.08 V, 70 C), which leaves the 1:1 ratio alone because both sides see one drain voltage;
        the trim still lands f0, Q and gain inside their rows at every crossing.
@@ -194,8 +194,9 @@ with that corner's own supply and temperature.
      - A fixed Cc of 3.08 pF and a 149 fF step, so that the untrimmed 1/Q at mid codes lies inside the q range with
        room at each end; five bits suffice.
      - trim bench q code at every corner; review run of the Q sweep
-     - q codes 10 at tt, 5 at ss, 17 at ff (runs/q_temperature.md), and 4 to 18 over the crossings
-       (runs/crossings.md).
+     - q codes 7 at tt, 2 at ss, 14 at ff with the extracted meaqf_int2 (runs/q_temperature.md), and 1 to 15 over
+       the crossings (runs/crossings.md): ss keeps two steps to the low end, and its crossings one (review of the
+       landing of the drawn block).
    * - 20. The OTA's cell description brought back the latch at vdd
      - A fraction of the output sources on cmc cannot pull a node pair off vdd.
      - serious
@@ -261,9 +262,9 @@ with that corner's own supply and temperature.
        0.75 degrees and compensated by the Cc lead, which follows rppd as the V3 pole does; the PTAT bias holds
        the pairs' gm.
      - row q_drift (tt at 0 C and 70 C, 1.08 V and 1.32 V); make qtemp
-     - Q from 31.1 to 38.9 and f0 from 448.9 to 460.9 kHz at the trimmed codes over 0 C to 70 C and 1.08 V to
-       1.32 V for tt, ss and ff
-       (runs/q_temperature.md, doc/q_temperature.png).
+     - Q from 31.3 to 39.1 and f0 from 448.9 to 461.1 kHz at the trimmed codes over 0 C to 70 C and 1.08 V to
+       1.32 V for tt, ss and ff with the extracted meaqf_int2 (make qtemp on commit 93b0971, runs/q_temperature.md,
+       doc/q_temperature.png).
 
 Review of the landing of the drawn block
 ----------------------------------------
@@ -290,7 +291,9 @@ slips of the drawn block alone. The findings below are from the extracted meaqf_
      - The decks outside signoff list meaqf_int2, the targets build the layout, records name files from the root
        and are kept when nothing simulated (design notes).
      - `.ci/run` runs `make trim`; tests of meaqf.review_runs
-     - `make trim` passes in `.ci/run` on a clean clone (runs/signoff.md).
+     - `make trim` passes in `.ci/run` on a clean clone. `make trim`, `cells`, `layout`, `rules`,
+       `doc/layout.png`, `qtemp`, `crossings` and `review` exited with 0 on clean clones of 1061e0d and 93b0971
+       with an empty HOME (runs/signoff.md).
    * - The trim finds no DC operating point on most mismatch samples at ss_hot
      - 8 of 10 samples at ss_hot fail at q = 7 and below, where gmin and source stepping fail and only ngspice's
        transient start reaches a point; 4 of 10 on the schematic, 1 of 10 at ff_cold.

@@ -50,7 +50,7 @@ process.
 ## Results
 
 Each cell gives the schematic figure, then the figure with the extracted meaqf_int2 in place of its schematic (the
-other cells stay schematics), both from the benches of commit 3550073 (runs/signoff.md). The extracted figures are
+other cells stay schematics), both from the benches of commit 1061e0d (runs/signoff.md). The extracted figures are
 those of the `.ci/run` of that commit on a clean clone (runs/values_extracted.csv), and the schematic figures come
 from `signoff sim signoff/meaqf.toml trim thd thd480 noise cmfb supply function powerup -j 6 --schematic` on the same
 commit (runs/values_schematic.csv). The tables are written by `python3 -m meaqf.views` from those two files. A row
@@ -66,15 +66,19 @@ and 1.08 V to 1.32 V and shows the largest Q):
 | gain | 0.6268 / 0.5364 | 0.8039 / 0.6738 | 1.75 / 1.674 | 1.006 / 0.9881 | 0.03598 / -0.03982 |
 | q_drift | 39.05 / 39.01 | - / - | - / - | - / - | - / - |
 
-Other rows (limits: q_mismatch 30 to 41, thd at most 1%, noise at most 1 mVrms, cmfb_pm at least 55 deg, idd at
-most 120 uA, function at least 17 dB, powerup at most 100 us, level_gain -2 to 2 dB, level_f0 -2% to 2%, op_dc at
-most 5 mV):
+Other rows (limits: the three mismatch rows 30 to 41, thd at most 1%, noise at most 1 mVrms, cmfb_pm at least 55 deg,
+idd at most 120 uA, function at least 17 dB, powerup at most 100 us, level_gain -2 to 2 dB, level_f0 -2% to 2%,
+op_dc at most 5 mV). q_mismatch shows the largest Q of its ten samples at tt, and q_mismatch_ss_hot and
+q_mismatch_ff_cold the smallest of theirs; the samples of the two views are different draws, because the extracted
+netlist holds each finger as a device of its own.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | q_mismatch | 35.34 / 35.39 | - / - | - / - | - / - | - / - |
+| q_mismatch_ss_hot | - / - | - / - | 38.43 / 6.49 | - / - | - / - |
+| q_mismatch_ff_cold | - / - | - / - | - / - | - / - | 31.77 / 31.67 |
 | thd | 0.1249 / 0.1251 | 0.119 / 0.1212 | 0.06585 / 0.0665 | 0.1212 / 0.1213 | 0.1865 / 0.1819 |
-| noise | 0.7881 / 0.7629 | 0.6647 / 0.6456 | 0.7634 / 0.7428 | 0.596 / 0.7829 | 0.6892 / 0.6618 |
+| noise | 0.8107 / 0.7812 | 0.6758 / 0.6557 | 0.7776 / 0.755 | 1.105 / 1.048 | 0.9154 / 0.8704 |
 | cmfb_pm | 66.97 / 66.15 | 67.23 / 66.61 | 65.05 / 64.37 | 64.62 / 63.6 | 67.56 / 66.62 |
 | idd | 112.7 / 112.7 | 110.5 / 110.5 | 110.5 / 110.5 | 114.7 / 114.7 | 114.7 / 114.7 |
 | function_tt | 24.12 / 23.91 | - / - | - / - | - / - | - / - |
@@ -82,33 +86,29 @@ most 5 mV):
 | powerup | 25.23 / 25.4 | 31.29 / 31.54 | 30.58 / 30.81 | 22.73 / 22.85 | 21.98 / 22.09 |
 | level_gain | -0.9931 / -1.057 | -0.8639 / -0.9441 | 0.7385 / 0.6865 | -0.6699 / -0.6869 | -2.31 / -2.363 |
 | level_f0 | -1.048 / -1.051 | -1.037 / -1.04 | -0.6694 / -0.6748 | -1.009 / -1.012 | -1.454 / -1.459 |
-| op_dc | 0.000232 / 0.0001944 | 0.0004806 / 0.0006571 | 0.0005496 / 0.0007912 | 0.001664 / 0.001658 | 0.0004467 / 0.0004806 |
+| op_dc | 0.0001127 / 0.0002266 | 0.0004949 / 0.0006957 | 0.0006168 / 0.0006876 | 0.001544 / 0.001626 | 0.0003278 / 0.0003917 |
 
 The stretch row thd_480 has no figure at ff_cold, where the output compresses near 434 mVpp in both views; at the
 other corners it runs from 0.258% to 0.378% on the schematic and from 0.279% to 0.379% extracted (the thd480 command
 logs of the same two runs).
 
-Every row met on the schematic is met with the extracted meaqf_int2. level_gain is unmet at ff_cold in both views
-(-2.31 and -2.36 dB) and stays pending. The CM loop of meaqf_int2 alone, loaded with the C2 bank at the mid f0 code
-and the next stage's inputs, keeps at least 55 deg of margin at every corner on the extracted netlist (int2_cmfb,
-runs/signoff.md).
-
-The noise row of these tables is not a valid figure. The noise bench of commit 3550073 read ngspice's own integral,
-which drops the flanks of a peak above Q = 27, and so read 0.596 mVrms at ff_hot on the schematic and 0.783 mVrms
-extracted. By the trapezoid rule, which the bench now uses, the noise at ff_hot is 1.105 mVrms on the schematic and
-1.048 mVrms extracted (review bench noise_split, runs/noise_ff_hot.md), above the row's 1 mVrms, and the row stands
-in signoff/pending. Gm1, Gm2 and Gm4 give 95% of it (doc/budget.rst). The first complete layout raised Q at ss_hot to
+Three rows are unmet and stand in signoff/pending. The noise at ff_hot is 1.105 mVrms on the schematic and 1.048
+mVrms extracted, at the mid codes before trim, where the untrimmed Q is 40.4 and 36.5. The noise bench integrates
+the output density by the trapezoid rule: ngspice's own integral, which the bench of earlier commits read, drops the
+flanks of a peak above Q = 27 and had put ff_hot at 0.596 and 0.783 mVrms (runs/noise_ff_hot.md). Gm1, Gm2 and Gm4
+give 95% of the noise (doc/budget.rst). level_gain is -2.31 dB on the schematic and -2.36 dB extracted at ff_cold.
+Of the ten mismatch samples at ss_hot, one loses V1's CM loop at 1.08 V and 70 C on the extracted view and reads Q =
+6.5, and another reads 41.4 at q code 1, while the ten schematic samples read 38.4 to 41.0. The CM loop of meaqf_int2
+alone, loaded with the C2 bank at the mid f0 code and the next stage's inputs, keeps at least 55 deg of margin at
+every corner on the extracted netlist (int2_cmfb, runs/signoff.md). The first complete layout raised Q at ss_hot to
 40.9 and the gain there to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst).
 
-Ten mismatch samples at ss_hot and at ff_cold are held to the Q row as two rows of the project's own configuration
-(q_mismatch_ss_hot, q_mismatch_ff_cold). At ss_hot one sample loses V1's CM loop at 1.08 V and 70 C and reads Q = 6.5,
-and another reads 41.4 (`signoff sim signoff/meaqf.toml trim --corner ss_hot --samples 10`, extracted), so that row
-stands in signoff/pending with the figures of the last sign-off run.
-
-The untrimmed Q at mid codes runs from 20.8 (ss_cold) to 42.6 (ff_hot), and the untrimmed f0 from 400.6 kHz to
-571.4 kHz (trim bench of the schematic sign-off run of commit e0d9a13). Held at its trimmed codes, Q stays between 31.1 and 38.9 and f0 between 448.9 and
-460.9 kHz from 0 C to 70 C at 1.08, 1.2 and 1.32 V for tt, ss and ff (`make qtemp`, runs/q_temperature.md, from the
-schematic), which shows the Cc lead tracking the lags that it cancels.
+The untrimmed Q at mid codes runs from 19.2 (ss_cold) to 36.5 (ff_hot), and the untrimmed f0 from 398.4 kHz to 568.7
+kHz, extracted (20.4 to 40.3 and 399.8 to 571.2 kHz on the schematic), from the trim bench of the two runs of commit
+1061e0d above. Held at its trimmed codes, Q stays between 31.3 and 39.1 and f0 between 448.9 and 461.1 kHz from 0 C
+to 70 C at 1.08, 1.2 and 1.32 V for tt, ss and ff (`make qtemp` on commit 93b0971, runs/q_temperature.md, with the
+extracted meaqf_int2). Q rises with temperature and falls with supply at every process, so the Cc lead does not yet
+track the lags that it cancels.
 
 ![Q against temperature at the trimmed codes](doc/q_temperature.png)
 

@@ -1,6 +1,6 @@
 # Crossing corners
 
-The shortest block benches and the trim bench are run once at each crossing of process, passives, supply and temperature below, which the sign-off corners leave out. The figures are from the schematic netlists.
+The shortest block benches and the trim bench are run once at each crossing of process, passives, supply and temperature below, which the sign-off corners leave out. The figures are from the extracted meaqf_int2 with the other cells' schematics.
 
 Written by `make crossings`, which runs `signoff sim review/meaqf_review.toml BENCH --corner CORNER --samples 0 --at vdd=VDD --at temp=TEMP --out build/crossings/BENCH/CORNER` for every bench and corner, three at a time. The supply and temperature are those of the corner, given again so that the trim bench runs once in place of once for each condition of the q_drift row.
 
@@ -16,47 +16,47 @@ Written by `make crossings`, which runs `signoff sim review/meaqf_review.toml BE
 
 | Figure | ff_low_hot | ss_bcs | ff_wcs | tt_bcs | tt_wcs |
 |---|---|---|---|---|---|
-| phase_deg_q0 | 0.51164 | 0.5603 | 1.4141 | 0.57642 | 1.4322 |
-| gm_us_q0 | 19.049 | 19.241 | 16.356 | 19.24 | 16.453 |
-| phase_deg_q16 | 1.5189 | 1.5655 | 3.0936 | 1.5944 | 3.1057 |
-| gm_us_q16 | 19.096 | 19.293 | 16.458 | 19.293 | 16.56 |
-| phase_deg_q31 | 2.4394 | 2.4839 | 4.5898 | 2.5246 | 4.5955 |
-| gm_us_q31 | 19.166 | 19.366 | 16.604 | 19.367 | 16.71 |
+| phase_deg_q0 | 0.51468 | 0.56009 | 1.4149 | 0.5777 | 1.4304 |
+| gm_us_q0 | 19.026 | 19.215 | 16.344 | 19.221 | 16.438 |
+| phase_deg_q16 | 1.5219 | 1.5638 | 3.0942 | 1.5949 | 3.1025 |
+| gm_us_q16 | 19.074 | 19.266 | 16.446 | 19.274 | 16.544 |
+| phase_deg_q31 | 2.4435 | 2.4822 | 4.5923 | 2.5254 | 4.5931 |
+| gm_us_q31 | 19.143 | 19.34 | 16.592 | 19.348 | 16.694 |
 
 ## ota_port
 
 | Figure | ff_low_hot | ss_bcs | ff_wcs | tt_bcs | tt_wcs |
 |---|---|---|---|---|---|
-| cin_ff | 37.008 | 36.041 | 35.041 | 35.923 | 35.09 |
-| go_us | 0.15349 | 0.1321 | 0.11947 | 0.12924 | 0.11601 |
-| cout_ff | 90.185 | 86.387 | 87.74 | 85.707 | 87.54 |
+| cin_ff | 33.596 | 32.625 | 30.806 | 32.487 | 30.867 |
+| go_us | 0.15454 | 0.133 | 0.12057 | 0.13019 | 0.11705 |
+| cout_ff | 85.48 | 81.689 | 82.028 | 81.018 | 81.824 |
 
 ## headroom
 
 | Figure | ff_low_hot | ss_bcs | ff_wcs | tt_bcs | tt_wcs |
 |---|---|---|---|---|---|
 | vcm_v | 0.49219 | 0.40893 | 0.62165 | 0.50095 | 0.51658 |
-| tail_mv | 93.4 | 72.045 | 199.15 | 147.43 | 128.65 |
-| input_mv | 86.504 | 117.25 | 156.41 | 162.54 | 134.32 |
-| diode_cascode_mv | 51.155 | 171.86 | 61.775 | 117.59 | 125.33 |
-| diode_mirror_mv | -10.48 | -15.901 | 42.791 | -11.32 | 30.84 |
-| mirror_mv | -16.407 | -23.816 | 38.707 | -16.659 | 24.306 |
-| cascode_mv | 60.049 | 52.167 | 132.08 | 110.6 | 84.898 |
+| tail_mv | 93.29 | 71.928 | 199.06 | 147.33 | 128.55 |
+| input_mv | 69.954 | 98.678 | 139.39 | 144.92 | 116.39 |
+| diode_cascode_mv | 67.087 | 189.7 | 78.082 | 134.43 | 142.54 |
+| diode_mirror_mv | -9.7168 | -15.336 | 43.573 | -10.694 | 31.503 |
+| mirror_mv | -16.141 | -23.706 | 38.96 | -16.506 | 24.469 |
+| cascode_mv | 60 | 52.111 | 132.03 | 110.54 | 84.846 |
 | src_mv | 94.186 | 262.97 | 192.85 | 250.38 | 234.78 |
-| shift_sink_mv | 75.515 | 196.81 | 89.32 | 142.51 | 152.35 |
-| cm_sink_mv | 69.565 | 47.105 | 131.01 | 60.461 | 105.36 |
+| shift_sink_mv | 90.302 | 213.55 | 104.11 | 158.23 | 168.09 |
+| cm_sink_mv | 69.632 | 47.171 | 131.06 | 60.522 | 105.42 |
 
 ## cmfb
 
 | Figure | ff_low_hot | ss_bcs | ff_wcs | tt_bcs | tt_wcs |
 |---|---|---|---|---|---|
-| pm_v1_deg | 63.467 | 64.737 | 67.262 | 65.651 | 68.112 |
+| pm_v1_deg | 63.611 | 65.016 | 67.413 | 65.859 | 68.297 |
 | fc_v1_khz | 1122 | 1000 | 1122 | 1258.9 | 1000 |
-| pm_v3_deg | 71.919 | 75.504 | 82.736 | 76.119 | 84.581 |
+| pm_v3_deg | 72.009 | 75.617 | 82.895 | 76.201 | 84.747 |
 | fc_v3_khz | 2818.4 | 2818.4 | 3162.3 | 3162.3 | 3162.3 |
-| pm_v2_deg | 63.574 | 64.874 | 67.386 | 65.76 | 68.237 |
+| pm_v2_deg | 62.359 | 63.727 | 66.598 | 64.659 | 67.48 |
 | fc_v2_khz | 1122 | 1000 | 1122 | 1258.9 | 1000 |
-| pm_deg | 63.467 | 64.737 | 67.262 | 65.651 | 68.112 |
+| pm_deg | 62.359 | 63.727 | 66.598 | 64.659 | 67.48 |
 
 ## capbank_off
 
@@ -69,12 +69,12 @@ Written by `make crossings`, which runs `signoff sim review/meaqf_review.toml BE
 
 | Figure | ff_low_hot | ss_bcs | ff_wcs | tt_bcs | tt_wcs |
 |---|---|---|---|---|---|
-| v3_offset_mv | 8.5707e-09 | 1.3757e-08 | -7.1581e-08 | -8.3752e-09 | 1.4445e-08 |
-| f_code | 201 | 198 | 94 | 199 | 93 |
-| q_code | 17 | 18 | 4 | 18 | 4 |
-| f0_khz | 448.91 | 457.56 | 451.81 | 456.38 | 456.37 |
-| q | 38.893 | 35.547 | 35.966 | 34.058 | 35.268 |
-| gain_db | 1.5682 | 0.64453 | 1.1068 | 0.39326 | 0.8494 |
-| f0_mid_khz | 556.43 | 562.6 | 401.49 | 562.6 | 404.08 |
-| q_mid | 48.029 | 43.519 | 20.394 | 41.112 | 20.184 |
-| v3_offset_end_mv | 8.5707e-09 | 1.3757e-08 | -7.1581e-08 | -8.3752e-09 | 1.4445e-08 |
+| v3_offset_mv | 4.032e-08 | -4.1143e-08 | -1.2935e-07 | 6.1222e-08 | 1.1443e-07 |
+| f_code | 199 | 196 | 93 | 197 | 92 |
+| q_code | 14 | 15 | 1 | 15 | 1 |
+| f0_khz | 448.86 | 457.14 | 451.47 | 456.28 | 455.72 |
+| q | 39.079 | 36.128 | 36.341 | 34.436 | 35.743 |
+| gain_db | 1.5824 | 0.76112 | 1.1722 | 0.46913 | 0.94585 |
+| f0_mid_khz | 553.43 | 559.27 | 399.92 | 559.67 | 402.32 |
+| q_mid | 40.638 | 37.66 | 18.787 | 35.552 | 18.659 |
+| v3_offset_end_mv | 4.032e-08 | -4.1143e-08 | -1.2935e-07 | 6.1222e-08 | 1.1443e-07 |

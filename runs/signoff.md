@@ -1,4 +1,44 @@
-# Sign-off run with the drawn meaqf_int2
+# Sign-off runs with the drawn meaqf_int2
+
+## Commit 1061e0d, six cores
+
+`.ci/run` on a clean clone of commit 1061e0d with an empty HOME and CI=true, on 2026-12-25, pinned to six cores
+(`taskset -c 2-7`) of the eight-core machine, took 20 min 15 s of wall time (1215 s) and exited with 0; its processes
+used 94 min 22 s of CPU time. Every make target that the README names ran on cores 0 and 1 of another clean clone
+with an empty HOME at the same time, and exited with 0: `make trim` (24 s), `make cells`, `make layout`, `make
+rules` and `make doc/layout.png` (4 s together) on 1061e0d, and `make qtemp` (323 s), `make crossings` (192 s) and
+`make review` (226 s) on 93b0971, whose records are runs/q_temperature.md, runs/crossings.md and the review records.
+
+| Part | Time | Verdict |
+|---|---|---|
+| packages, `make test` (190 tests, layout, rules), `make trim` | 56 s | passed |
+| `signoff run signoff/meaqf.toml`, spec | 901 s | OPEN: 14 of 21 items passed; the four model rows (not built), noise at ff_hot, level_gain at ff_cold and q_mismatch_ss_hot are on signoff/pending |
+| `signoff run signoff/meaqf.toml`, faults | 227 s | PASS: cc_on_diode_side caught by function_tt |
+| `signoff run signoff/meaqf_int2.toml` | about 30 s | OPEN: DRC, LVS, pex and int2_cmfb passed; layout_mirror_gate and cc_on_diode_side_schematic caught by LVS; layout_cc_swap is the listed miss |
+| all of signoff | 1159 s | SIGNOFF OPEN for both configurations |
+
+The figures of the filter are runs/values_extracted.csv (the spec folder's values.csv of this run) and those of
+meaqf_int2 alone runs/values_int2_extracted.csv. q_mismatch_ff_cold reads 31.67 to 32.69 over its ten samples and
+is met. q_mismatch_ss_hot reads 6.49 on sample 9 and 41.45 on sample 7, and 38.5 to 40.7 on the others.
+
+Time per bench and corner on one core, from the start and end of each command log of this run (s):
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| thd480 | 231 | 266 | 285 | 184 | 262 |
+| thd | 175 | 211 | 199 | 191 | 183 |
+| function | 186 | 208 | 215 | 222 | 190 |
+| powerup | 39 | 45 | 31 | 31 | 31 |
+| cmfb | 22 | 25 | 26 | 18 | 20 |
+| trim | 32 | 57 | 58 | 48 | 58 |
+
+The trim's 29 other runs (the four q_drift points and ten mismatch samples at tt, ss_hot and ff_cold) took 30 to 67 s
+each. Every operating point of the trim is now carried over from the nearest one solved by dc sweeps, which takes
+about 3.5 s a point against 2 to 3 s of gmin stepping before, but the operating point of every later analysis then
+starts next to its answer. The thd, thd480 and function benches took 10% to 40% less than in the two-core run of
+3550073 below, which shared the machine with another run, so the two are no controlled comparison.
+
+## Commit 3550073, two cores
 
 `.ci/run` on a clean clone of commit 3550073 with an empty HOME and CI=true, on 2026-12-24, pinned to two cores
 (`taskset -c 0,1`) of an eight-core machine, took 58 min 18 s of wall time (3498 s) and exited with 0. For its first
@@ -39,6 +79,7 @@ time, and a model bench at every corner will add to it.
 
 ## Runs behind the README's table
 
-- Extracted: the run above (runs/values_extracted.csv).
+- Extracted: the six-core run of commit 1061e0d above (runs/values_extracted.csv).
 - Schematic: `signoff sim signoff/meaqf.toml trim thd thd480 noise cmfb supply function powerup -j 6 --schematic`
-  on a working copy at commit 3550073, on six cores beside the run above (runs/values_schematic.csv).
+  on the same clean clone after that run, on six cores (runs/values_schematic.csv). It took 563 s and exited with 1,
+  as its rows noise and level_gain are missed on the schematic too.
