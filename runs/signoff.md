@@ -1,5 +1,21 @@
 # Sign-off runs with the drawn meaqf_int2
 
+## Commit cfc9556, two cores
+
+`.ci/run` on a clean clone of commit cfc9556 with an empty HOME and CI=true, on 2026-12-25, pinned to two cores
+(`taskset -c 0,1`) of the eight-core machine, took 45 min 23 s of wall time (2723 s) and exited with 0; its processes
+used 85 min 50 s of CPU time. Nothing else ran on the machine. Its verdicts and figures are those of the six-core run
+of 1061e0d below, whose benches and circuit it shares (cfc9556 adds records and documents, and the view named in the
+records of `make qtemp` and `make crossings`).
+
+| Part | Time | Verdict |
+|---|---|---|
+| packages, `make test` (191 tests, layout, rules), `make trim` | 53 s | passed |
+| `signoff run signoff/meaqf.toml`, spec | 2441 s | OPEN: 14 of 21 items passed; the four model rows (not built), noise at ff_hot, level_gain at ff_cold and q_mismatch_ss_hot are on signoff/pending |
+| `signoff run signoff/meaqf.toml`, faults | 177 s | PASS: cc_on_diode_side caught by function_tt |
+| `signoff run signoff/meaqf_int2.toml` | about 70 s | OPEN: DRC, LVS, pex and int2_cmfb passed; layout_mirror_gate and cc_on_diode_side_schematic caught by LVS; layout_cc_swap is the listed miss |
+| all of signoff | 2670 s | SIGNOFF OPEN for both configurations |
+
 ## Commit 1061e0d, six cores
 
 `.ci/run` on a clean clone of commit 1061e0d with an empty HOME and CI=true, on 2026-12-25, pinned to six cores
