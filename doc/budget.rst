@@ -119,7 +119,7 @@ the log-log slope is steeper than about 53. Those steps are the flanks of a peak
 lost depends on Q and on where the peak falls between the grid points: 71% of the power on the schematic, 44%
 extracted. The band is not the cause, since it holds 98.8% of the extracted noise from 10 kHz to 10 MHz. The
 noise_split bench therefore integrates the densities by the trapezoid rule on 200 points a decade, within 0.25% of a
-grid ten times finer. It reads 0.871 mVrms at ff_cold against the old bench's 0.662 (extracted), and below Q = 25 (tt,
+grid ten times finer (both from copies of the bench deck that were not kept, runs/noise_ff_hot.md). It reads 0.871 mVrms at ff_cold against the old bench's 0.662 (extracted), and below Q = 25 (tt,
 ss_cold, ss_hot) the two agree within 2.5%. The noise bench itself now integrates its density by the trapezoid rule on
 500 points a decade, which reads a tank's analytic noise within 0.5% up to Q = 80 (tests/test_noise_bench.py), and
 gives 1.048 mVrms at ff_hot extracted (sim noise ff_hot).

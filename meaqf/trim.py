@@ -119,7 +119,8 @@ class Point:
         return f'f = {self.fcode}, q = {self.qcode}, {self.conditions.vdd:g} V, {self.conditions.temp:g} C'
 
     def distance(self, other):
-        # codes first, since a code changes only the nodes of its own switches, then supply and temperature
+        # codes first, since a code changes only the nodes of its own switches, then supply and temperature, each
+        # over its range
         bits = sum(a != b for a, b in zip(code_bits(self.fcode, self.qcode), code_bits(other.fcode, other.qcode)))
         return (bits, abs(self.conditions.vdd - other.conditions.vdd) / 0.12
                 + abs(self.conditions.temp - other.conditions.temp) / 70)
