@@ -50,7 +50,7 @@ rq2 tb_q2 q2 1k
 rq1 tb_q1 q1 1k
 rq0 tb_q0 q0 1k
 
-* direct Newton reaches the operating point from the nodeset in a few hundred iterations, where gmin stepping
-* from the default limit fails
-.option itl1=1000
-.nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.cmc)=0.22 v(ibias)={vdd-0.37} v(vbc)=0.43 v(vcm)=0.5
+* gmin stepping from the nodeset needs up to a few thousand iterations; with fewer, some corners fall back on
+* ngspice's transient start, which the bench refuses
+.option itl1=3000
+.nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.cmc)=0.24 v(ibias)={vdd-0.37} v(vbc)=0.43 v(vcm)=0.5

@@ -16,9 +16,12 @@ T {output source bias
 mc1 and mn1, mn2 copy 1 ua into
 the mo diode (4u/16u), so the
 output sources run at a large
-vov for low noise} 380 -420 0 0 0.25 0.25 {}
+vov for low noise. mn1 and mn2
+are 2u/16u, because their error
+moves every output source against
+its mirror and so the cm sinks} 380 -480 0 0 0.25 0.25 {}
 T {level-shift sink bias
-0.5 ua into a 4u/4u diode,
+1 ua into a 4u/4u diode,
 half of each level-shift
 sink of meaqf_ota} 680 -420 0 0 0.25 0.25 {}
 T {cascode bias
@@ -128,18 +131,18 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=Mc1 l=2u w=8u ng=2 m=1 model=s
 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l1 sig_type=std_logic lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 1 {name=Mn1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 1 {name=Mn1 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -200 0 0 {name=Mo l=16u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 560 -60 0 1 {name=l2 sig_type=std_logic lab=vbo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 40 0 0 {name=Mn2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 40 0 0 {name=Mn2 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 0 {name=Mc3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 0 {name=Mc3 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 740 -100 0 1 {name=l4 sig_type=std_logic lab=vbn}

@@ -8,15 +8,15 @@ T {tails
 0.5 ua each, 4u/2u} 220 -590 0 0 0.25 0.25 {}
 T {sense pairs
 1:1. the sense devices feed the diode mm, the reference
-devices feed cmc. with mk at 6/7 of mm, the cmc diode
-carries about 0.07 ua at balance and the sense
-current counts twice, about 100 us of cm transconductance
+devices feed cmc. with mk at 5/8 of mm, the cmc diode
+carries about 0.19 ua at balance and the sense
+current counts 1.6 times, about 90 us of cm transconductance
 for millivolts of cm error} 560 -640 0 0 0.25 0.25 {}
 T {cmc diode
 md with rd (9 kohm), a ninth
 of the meaqf_ota cm sinks} 680 -160 0 0 0.25 0.25 {}
 T {sense mirror
-mk copies 6/7 of mm
+mk copies 5/8 of mm
 and takes it from cmc} 60 -40 0 0 0.25 0.25 {}
 T {the sense pairs see the node
 pair by their gates only, so no
@@ -125,11 +125,11 @@ C {devices/lab_pin.sym} 960 -280 0 1 {name=l4 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l5 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l6 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 280 -180 0 0 {name=l7 sig_type=std_logic lab=m}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 1 {name=Mm l=2u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.48p ad=1.48p ps=10.96u pd=10.96u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 1 {name=Mm l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.82p ad=1.52p ps=13.6u pd=11u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 40 0 0 {name=Mk l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.44p ad=1.14p ps=10.88u pd=8.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 40 0 0 {name=Mk l=2u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 600 -280 0 0 {name=l8 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 600 -200 0 0 {name=l9 sig_type=std_logic lab=cmc}

@@ -13,7 +13,7 @@ path never sees it} 60 -590 0 0 0.25 0.25 {}
 T {sense pair
 1 ua tail (8u/2u). ms, at tap (the centre of the r5 pair,
 which carries the cm of v3), feeds the diode mm, and
-mk, 4/5 of mm, takes that current from cmc. mr, at
+mk, 4/6 of mm, takes that current from cmc. mr, at
 vcm, feeds cmc} 400 -590 0 0 0.25 0.25 {}
 T {cmc diode
 md with rd (9 kohm),
@@ -103,8 +103,8 @@ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 -290 0 0 {name=l2 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 680 -240 0 0 {name=l3 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 1 {name=Mm l=2u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 1 {name=Mm l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.44p ad=1.14p ps=10.9u pd=8.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 480 -170 0 1 {name=l4 sig_type=std_logic lab=m}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -100 0 0 {name=Mk l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X

@@ -20,14 +20,17 @@ runs in weak inversion with
 gm rs about 0.9. two fingers
 for the common-centroid quad} 480 -330 0 0 0.25 0.25 {}
 T {level shift
-rlsp, rlsn (about 170 kohm)
+rlsp, rlsn (about 85 kohm)
 drop dp, dn to the mirror gates.
-mgp, mgn at vbn sink 1 ua
+mgp, mgn at vbn sink 2 ua
 ptat through them, so the
 diode-side cascode and the
 mirror both stay saturated at
 ff_hot, where the mirror vgs is
-below two vdsat} 480 -200 0 0 0.25 0.25 {}
+below two vdsat. the 2 ua leaves
+the mirror 5.5 ua of the 7.5 ua
+tail, so the cm sinks carry
+1.4 to 1.8 ua at balance} 480 -200 0 0 0.25 0.25 {}
 T {output sources
 self-cascoded at vbo. mpop, mpon, seven 4u/16u
 fingers of the vbo diode, at a large vov for low noise. mqop, mqon are wide and
@@ -217,7 +220,7 @@ C {devices/lab_pin.sym} 530 -480 0 0 {name=l2 sig_type=std_logic lab=mid}
 C {sg13g2_pr/rppd.sym} 640 -480 3 0 {name=R2 w=0.5u l=44.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 -480 0 1 {name=l3 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 160 -350 0 0 {name=l4 sig_type=std_logic lab=dp}
-C {sg13g2_pr/rppd.sym} 160 -270 0 1 {name=Rlsp w=0.5u l=336.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -270 0 1 {name=Rlsp w=0.5u l=168.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 160 -200 0 0 {name=l5 sig_type=std_logic lab=gp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -100 0 0 {name=Mgp l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -241,7 +244,7 @@ as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 -420 0 1 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 940 -350 0 1 {name=l11 sig_type=std_logic lab=dn}
-C {sg13g2_pr/rppd.sym} 940 -270 0 0 {name=Rlsn w=0.5u l=336.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 -270 0 0 {name=Rlsn w=0.5u l=168.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 940 -200 0 1 {name=l12 sig_type=std_logic lab=gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -100 0 1 {name=Mgn l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.72p ad=1.52p ps=17.36u pd=8.76u

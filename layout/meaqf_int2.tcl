@@ -184,11 +184,11 @@ proc amp::devices {} {
     fet 1 Md sg13_lv_nmos 1 2 1 {dr cmc} cmc "" 0 1 1.2 -1 1
     fet 1 Mra sg13_lv_pmos 4 1 1 {cmc ta} vcm vdd 0 1 2.0
     fet 1 Mrb sg13_lv_pmos 4 1 1 {cmc tb} vcm vdd 0 1 2.0
-    fet 1 Mk sg13_lv_nmos 1 2 6 [alt cmc vss 6] m "" 0 1 1.2 5 1
+    fet 1 Mk sg13_lv_nmos 1 2 5 [alt cmc vss 5] m "" 0 1 1.2 4 1
     tie 1 vss 2.0
     fet 1 Msa sg13_lv_pmos 4 1 1 {m ta} outp vdd 0 1 2.0
     fet 1 Msb sg13_lv_pmos 4 1 1 {m tb} outn vdd 0 1 2.0
-    fet 1 Mm sg13_lv_nmos 1 2 7 [alt m vss 7] m "" 0 1 2.0 0 1
+    fet 1 Mm sg13_lv_nmos 1 2 8 [alt m vss 8] m "" 0 1 2.0 0 1
     tie 1 vss 2.0
     set bare 0
     set lift 0
@@ -212,17 +212,17 @@ proc amp::devices {} {
     fet 0 Mcdn sg13_lv_nmos 10 2 4 {kdn dn kdn dn kdn} vbc "" 0 1
     fet 0 Mcon sg13_lv_nmos 10 2 4 {outn kn outn kn outn} vbc "" 0 1
 
-    # resistors, level shifts as 15 series stripes of 22.43 um
+    # resistors, level shifts as 15 series stripes of 11.215 um
     # their gp and gn ends sit straight above the sink drains
     set x [- $gpx 1.27]
-    res 2 Rlsp 22.43 [concat [lrepeat 14 ""] dp] [concat gp [lrepeat 14 ""]] [chain 15 top]
+    res 2 Rlsp 11.215 [concat [lrepeat 14 ""] dp] [concat gp [lrepeat 14 ""]] [chain 15 top]
     res 2 Rsink 8.7 {vss vss vss vss} {rdp sp sn rdn} {}
 
     # degeneration under the input pair, r1a r2a r2b r1b with dummies
     set x 79.8
     res 2 Rdeg 22.1 {vss s1 mid s2 mid vss} {vss r1j "" "" r1j vss} {2 bot}
     set x [- $gnx 1.27]
-    res 2 Rlsn 22.43 [concat [lrepeat 14 ""] dn] [concat gn [lrepeat 14 ""]] [chain 15 top]
+    res 2 Rlsn 11.215 [concat [lrepeat 14 ""] dn] [concat gn [lrepeat 14 ""]] [chain 15 top]
     res 2 Rd 17.3 vss dr {}
 
     # pmos row, input pair in four wells a b b a
