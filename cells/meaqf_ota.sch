@@ -17,7 +17,7 @@ T {mirror, diode side
 cascodes at vbc. the mirror
 runs in weak inversion with
 4.5 kohm rs under each device,
-gm rs about 0.9. two fingers
+gm rs about 0.75. two fingers
 for the common-centroid quad} 480 -330 0 0 0.25 0.25 {}
 T {level shift
 rlsp, rlsn (about 85 kohm)

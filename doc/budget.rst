@@ -2,8 +2,9 @@ Budgets
 =======
 
 The plan's budgets set against what the blocks of this revision measure on the schematic. A run named ``sim BENCH
-CORNER`` is ``signoff sim signoff/meaqf.toml BENCH --corner CORNER`` on the netlists of commit eb239c1 (bench decks
-with the PTAT bias of the filter), and ``signoff run`` is the sign-off recorded in runs/signoff.md. Figures are at tt
+CORNER`` is ``signoff sim signoff/meaqf.toml BENCH --corner CORNER`` on the netlists of the revision with the 2 uA
+level shift (``make review``, runs/review_benches.txt), and ``signoff run`` is the sign-off recorded in
+runs/signoff.md. Figures are at tt
 (1.2 V, 27 C) and mid codes (f = 128, q = 16) unless a corner is named.
 
 Supply current
@@ -20,10 +21,10 @@ block by block.
      - Count
      - Plan, each
      - This design, each
-   * - meaqf_ota (tails 2 x 7.5 uA, output sources 2 x 7.2 uA)
+   * - meaqf_ota (tails 2 x 7.5 uA, output sources 2 x 7.4 uA)
      - 3
      - 30 uA
-     - 29.4 uA
+     - 29.8 uA
    * - meaqf_ota_damp (tails 2 x 1 uA, output sources 2 x about 0.4 uA)
      - 2
      - 2.4 to 3.3 uA
@@ -35,11 +36,11 @@ block by block.
    * - meaqf_bias (reference, vbo, vbc, vbn) and meaqf_vcm
      - 1
      - 5.0 uA
-     - 6.5 uA
+     - 7.0 uA
    * - Total, with the ibias shunt
      -
      - 112 uA
-     - 103 uA from the nominal currents, 112.7 uA measured (sim supply tt); signoff run for every process
+     - 105 uA from the nominal currents, 110.4 uA measured (sim supply tt); signoff run for every process
 
 Noise factor
 ------------
@@ -52,34 +53,38 @@ F of meaqf_ota is its output noise current at 455 kHz over 4 kT Gm (sim ota_nois
    * - Devices
      - Share of F
    * - tails (weak inversion, for the CM window)
-     - 3.69
-   * - NMOS mirror with its 4.5 kOhm Rs (gm Rs about 0.9)
-     - 3.81
+     - 3.65
+   * - NMOS mirror with its 4.5 kOhm Rs (gm Rs about 0.8)
+     - 3.42
    * - output sources (self-cascode at vbo, 4u/16u fingers)
-     - 1.92
+     - 1.88
+   * - level-shift sinks (2 uA) and rppd
+     - 0.86
    * - degeneration rppd
-     - 0.79
-   * - level-shift sinks and rppd
-     - 0.54
+     - 0.78
+   * - CM sinks (1.6 uA at balance)
+     - 0.75
    * - input pair
-     - 0.36
-   * - CM sinks
-     - 0.34
+     - 0.35
    * - Total
-     - 11.4
+     - 11.7
 
 F is near twice the plan's. The tails stay in weak inversion because the CM window at ss_hot has no room for a larger
-Vdsat, and the mirror runs at gm Rs of 0.9 in place of 1.5 because a larger Rs drop would close the window at its
-lower edge. The untrimmed Q at mid codes is lower than the plan's (20.8 at ss_cold, 26.4 at tt, 42.6 at ff_hot), and
-the noise bench reads 0.53 to 0.80 mVrms over the five corners, 0.80 at tt (signoff run). That bench reads low where Q
-exceeds about 27, and the noise row is not met at ff_hot (below).
+Vdsat, and the mirror runs at gm Rs of about 0.75 in place of 1.5 because a larger Rs drop would close the window at
+its lower edge. The level-shift sinks take 2 uA of each 7.5 uA branch so that the CM sinks keep a standing current of
+1.4 uA or more at every corner (doc/design_notes.rst), which moves some of the mirror's noise into them. The
+untrimmed Q at mid codes is 20.2 at ss_cold, 25.4 at tt and 39.6 at ff_hot with the extracted meaqf_int2, and the
+noise bench reads 0.68 to 1.09 mVrms over the five corners, 0.81 at tt (signoff run). The noise row is not met at
+ff_hot (below).
 
 Output noise at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At ff_hot and mid codes, before trim, the output noise from 100 kHz to 1 MHz is 1.105 mVrms on the schematic and
-1.048 mVrms with the extracted meaqf_int2, at an untrimmed Q of 40.4 and 36.5 and an f0 of 560.7 and 558.3 kHz (review
-bench noise_split on each view, runs/noise_ff_hot.md). Both are above the noise row's 1 mVrms.
+At ff_hot and mid codes, before trim, the output noise from 100 kHz to 1 MHz is 1.140 mVrms on the schematic and
+1.088 mVrms with the extracted meaqf_int2, at an untrimmed Q of 43.4 and 39.6 and an f0 of 553.3 and 550.9 kHz (review
+bench noise_split on each view, runs/noise_ff_hot.md). Both are above the noise row's 1 mVrms, and so is the noise at
+ff with 1.08 V and 70 C, 1.118 mVrms extracted (``signoff sim signoff/meaqf.toml noise --corner ff_hot --at
+vdd=1.08``).
 
 .. list-table::
    :header-rows: 1
@@ -88,14 +93,14 @@ bench noise_split on each view, runs/noise_ff_hot.md). Both are above the noise 
      - Share of the power, schematic
      - Share of the power, extracted
    * - Gm4
-     - 34.2%
-     - 34.0%
+     - 33.7%
+     - 33.5%
    * - Gm1
      - 31.6%
      - 31.7%
    * - Gm2 (meaqf_int2)
-     - 29.3%
-     - 29.4%
+     - 29.6%
+     - 29.8%
    * - R5 pair
      - 2.9%
      - 2.9%
@@ -106,12 +111,12 @@ bench noise_split on each view, runs/noise_ff_hot.md). Both are above the noise 
      - under 0.01%
      - under 0.01%
 
-Inside the three OTAs, in both views, the mirror with its Rd and Rs gives 32.2% of their power, the tails 30.8%, the
-output sources 16.9%, degeneration 7.1%, the CM sinks 5.0%, the level shift 4.6% and the input pair 3.3%. Each block
-above 0.01% is 0.89 to 0.90 times its schematic figure in the extracted run, which is the ratio of the two Q, so the
-drawn block adds no noise of its own. The noise at ff_hot is set by the noise factor of meaqf_ota, mirror and tails
+Inside the three OTAs, in both views, the tails give 30.6% of their power, the mirror with its Rd and Rs 29.2%, the
+output sources 16.3%, the level shift 7.2%, degeneration 7.1%, the CM sinks 6.4% and the input pair 3.3%. Each block
+above 0.01% is 0.91 times its schematic figure in the extracted run, which is the ratio of the two Q, so the drawn
+block adds no noise of its own. The noise at ff_hot is set by the noise factor of meaqf_ota, mirror and tails
 first, times the Q that the ff corner reaches at the mid codes before trim, as kT Q/C predicts: on the schematic,
-ff_hot is 1.46 times ff_cold in power, against 1.48 from Q and temperature.
+ff_hot is 1.44 times ff_cold in power, against 1.46 from Q and temperature.
 
 The noise bench of commit 3550073 read 0.596 mVrms (schematic) and 0.783 mVrms (extracted) at ff_hot because ngspice
 integrates each step of a density as a power law and drops the steps where that fit overflows, which happens where
@@ -122,7 +127,7 @@ noise_split bench therefore integrates the densities by the trapezoid rule on 20
 grid ten times finer (both from copies of the bench deck that were not kept, runs/noise_ff_hot.md). It reads 0.871 mVrms at ff_cold against the old bench's 0.662 (extracted), and below Q = 25 (tt,
 ss_cold, ss_hot) the two agree within 2.5%. The noise bench itself now integrates its density by the trapezoid rule on
 500 points a decade, which reads a tank's analytic noise within 0.5% up to Q = 80 (tests/test_noise_bench.py), and
-gives 1.048 mVrms at ff_hot extracted (sim noise ff_hot).
+gives 1.088 mVrms at ff_hot extracted (signoff run).
 
 CM window at the crest of 300 mVpp
 ----------------------------------
@@ -151,43 +156,43 @@ near 0.2 V at 27 C.
      - 138
      - 219
    * - input pair
-     - 37
-     - 94
-     - 149
-     - 191
+     - 45
+     - 95
+     - 152
+     - 199
    * - diode-side cascode
-     - 135
-     - 180
-     - 122
-     - 54
-   * - diode-side mirror
+     - 114
+     - 165
+     - 104
      - 32
-     - 22
-     - 10
-     - -6
+   * - diode-side mirror
+     - 49
+     - 35
+     - 24
+     - 9
    * - output mirror
-     - 21
-     - 13
-     - 4
-     - -9
+     - 33
+     - 22
+     - 14
+     - 2
    * - output cascode
-     - -2
-     - 31
-     - 98
-     - 164
+     - -3
+     - 30
+     - 97
+     - 163
    * - output source (PMOS cascode)
-     - 119
-     - 248
-     - 243
-     - 210
+     - 121
+     - 250
+     - 250
+     - 222
 
-(sim headroom at each corner.) At ss_hot the window is spent: the tail keeps 17 mV and the output cascode is 2 mV
-short at the crest. At the ff corners the mirror devices sit 6 to 9 mV inside triode at the crest, which leaves the
-1:1 ratio alone because the diode side and the output side see the same drain voltage through their cascodes.
+(sim headroom at each corner.) At ss_hot the window is spent: the tail keeps 17 mV and the output cascode is 3 mV
+short at the crest. At ff_cold the output mirror sits 1 mV inside triode at the crest, which leaves the 1:1 ratio
+alone because the diode side and the output side see the same drain voltage through their cascodes.
 
-V1 to V3 settle within 7 mV of vcm at the five corners (operating point of the filter at mid codes), so the CM
-loops take a few millivolts of the window. A CM step of 0.1 uA a side into V3 moves it by 3.7 mV and settles in
-47 ns (sim cm_step tt).
+V1 and V2 settle within 2.2 mV and V3 within 5.3 mV of vcm at the five corners (operating points of the filter at
+mid codes on the schematic), so the CM loops take a few millivolts of the window. A CM step of 0.1 uA a side into V3
+moves it by 3.7 mV and settles in 43 ns (sim cm_step tt).
 
 Q terms
 -------
@@ -201,15 +206,15 @@ Q terms
      - Run
    * - Gm of meaqf_ota
      - about 15.8 uS
-     - 17.7 uS at tt, 16.3 at ss_hot, 19.2 at ff_hot
+     - 17.5 uS at tt, 16.3 at ss_cold, 19.0 at ff_hot
      - sim ota_cc_phase
    * - OTA phase at 455 kHz with the fixed Cc only (q = 0)
      - 
-     - +0.97 degrees at tt, +1.31 at ss_hot, +0.56 at ff_hot
+     - +0.88 degrees at tt, +1.28 at ss_cold, +0.50 at ff_hot
      - sim ota_cc_phase
    * - Cc lead per q step
      - 0.0006 of 1/Q
-     - 0.082 degrees at tt (0.97 to 3.50 degrees from q = 0 to 31), about 0.0012 of 1/Q
+     - 0.075 degrees at tt (0.88 to 3.22 degrees from q = 0 to 31), about 0.0011 of 1/Q
      - sim ota_cc_phase
    * - Cc array
      - fixed part and 5 or 6 bits
@@ -217,7 +222,7 @@ Q terms
      - sim ccarray_c
    * - Output conductance per side, outputs in opposite phase
      - at most 0.1 uS
-     - 0.120 uS
+     - 0.129 uS
      - sim ota_port
    * - V3 parasitic Cp per side
      - at most 0.40 pF
@@ -226,18 +231,18 @@ Q terms
      - sim ota_port tt, summed by hand
    * - q code chosen by the trim at 1.2 V, 27 C
      - three steps to spare at each end
-     - 7 at tt, 2 at ss, 14 at ff with the extracted meaqf_int2
+     - 8 at tt, 2 at ss, 16 at ff with the extracted meaqf_int2
      - trim bench at each corner, signoff run
    * - 1/Q drift at the trimmed codes, 0 C to 70 C, 1.08 V to 1.32 V
      - +/-0.0045 less half a step
-     - Q from 31.3 to 39.1 over tt, ss and ff, 1/Q from 0.0256 to 0.0319 around the 0.0289 aimed at
+     - Q from 32.3 to 39.1 over tt, ss and ff, 1/Q from 0.0256 to 0.0309 around the 0.0289 aimed at
      - make qtemp (runs/q_temperature.md)
 
 The OTA's own lag is about 0.75 degrees at 455 kHz, so the fixed Cc, about 3.1 pF floating between sp and sn, carries
 a lead of about 3 degrees that also covers the V3 pole. That lead follows rppd times cap_cmim and so moves by about a
 fifth with the passive corner, which sets the untrimmed spread of 1/Q. The step of 149 fF covers that spread with
-the trim's codes between 2 and 14 with the extracted meaqf_int2 (make qtemp, runs/q_temperature.md), so ss keeps two
-steps to the low end of the array, and a mismatch sample at ss_hot trims at q = 1.
+the trim's codes between 2 and 16 with the extracted meaqf_int2 (make qtemp, runs/q_temperature.md), so ss keeps two
+steps to the low end of the array, and the mismatch samples at ss trim at q = 2 and 3 (signoff run).
 
 Level and current
 -----------------

@@ -103,7 +103,7 @@ results of the first table were taken again on the revised circuit.
      - minor
      - Counted in the supply budget.
      - bench supply
-     - 112.7 uA at tt, at most 114.7 uA at 1.2 V and 27 C for every process (signoff run).
+     - 110.4 uA at tt, at most 111.6 uA at 1.2 V and 27 C for every process (signoff run).
    * - A latched state with V1 to V3 at vdd
      - With the input pairs of Gm1 to Gm5 off, only a fraction of the output sources sits on cmc, so the nodes stay
        at vdd with cmc fully off.
@@ -111,7 +111,7 @@ results of the first table were taken again on the revised circuit.
      - CM sinks under the output cascodes that can sink more than a whole output source (nine times the
        meaqf_cmfb diode in this revision, finding 20).
      - bench powerup (starts at vdd and at vss)
-     - Fixed: from V1 to V3 at vdd the CM settles in 8.4 to 11.7 us at the five corners (signoff run). See also
+     - Fixed: from V1 to V3 at vdd the CM settles in 7.8 to 10.5 us at the five corners (signoff run). See also
        finding 20 below.
    * - f0 and gain move at 300 mVpp
      - Compression of Gm1 and Gm2 lowers f0 by about half the bandwidth, which AC rows and a THD tone sized from
@@ -120,8 +120,8 @@ results of the first table were taken again on the revised circuit.
      - The THD bench raises its drive at the trimmed f0 until the output is 300 mVpp, and prints the shift of f0
        and the gain at that level. The revision lowered Gm/Io from 3.4 to 2.4 per volt (finding 13).
      - bench thd; the project's rows level_gain and level_f0
-     - At 300 mVpp f0 falls 1.02% and the gain at f0 is -0.99 dB at tt; the worst corner is ff_cold with -1.39%
-       and -2.21 dB, where the gain row stays listed (signoff run, runs/level_attempts.md).
+     - At 300 mVpp f0 falls 1.07% and the gain at f0 is -1.07 dB at tt; the worst corner is ff_cold with -1.46%
+       and -2.33 dB, where the gain row stays listed (signoff run, runs/level_attempts.md).
 
 Review of the revision
 ----------------------
@@ -148,32 +148,32 @@ with that corner's own supply and temperature.
      - serious
      - The R5 pair frees Gm5's 23 uA; tails at 7.5 uA, Gm near 17.7 uS, Gm/Io 2.4 per volt against 3.4.
      - supply and noise rows; rows level_gain and level_f0
-     - 112.7 uA at tt (sim supply tt). The shift of f0 at 300 mVpp is -1.1% at tt. The level row is met but at
-       ff_cold, -2.21 dB (runs/level_attempts.md), and stays listed.
+     - 110.4 uA at tt (sim supply tt). The shift of f0 at 300 mVpp is -1.1% at tt. The level row is met but at
+       ff_cold, -2.33 dB (runs/level_attempts.md), and stays listed.
    * - 14. No vbc can saturate the diode-side stack at ff_hot
      - At ff_hot the mirror Vgs (0.126 V for 40u/1u at 7 uA) is below the Vdsat of the mirror alone.
      - serious
      - The mirror gates sit one rppd below the diode-side drain, which a PTAT 1 uA sink pulls through; vbc from a
        replica of one cascode finger over a PTAT drop.
      - bench headroom (diode-side cascode and mirror at the crest, every corner); crossing ff_low_hot
-     - The diode-side cascode keeps 70 mV at ff_hot and 67 mV at ff, 1.08 V, 70 C (sim headroom ff_hot,
-       runs/crossings.md). The mirror devices sit up to 24 mV inside triode at the crest at the bcs crossings
-       (16 mV at ff, 1.08 V, 70 C), which leaves the 1:1 ratio alone because both sides see one drain voltage;
+     - The diode-side cascode keeps 32 mV at ff_hot and 29 mV at ff, 1.08 V, 70 C (sim headroom ff_hot,
+       runs/crossings.md). The mirror devices sit up to 15 mV inside triode at the crest at the bcs crossings
+       (6 mV at ff, 1.08 V, 70 C), which leaves the 1:1 ratio alone because both sides see one drain voltage;
        the trim still lands f0, Q and gain inside their rows at every crossing.
    * - 15. The CM window at ss_hot is already spent
      - The first cut's tail kept 19 mV and its output cascode 13 mV at the crest; saturating the mirror spent more.
      - serious
-     - Weak-inversion tails and cascodes, a 4.5 kOhm Rs (34 mV), vbc from a replica with a PTAT margin, CM loops
-       within 7 mV, vcm from replicas of both edges; budgeted item by item in doc/budget.rst.
+     - Weak-inversion tails and cascodes, a 4.5 kOhm Rs, vbc from a replica with a PTAT margin, CM loops within
+       6 mV, vcm from replicas of both edges; budgeted item by item in doc/budget.rst.
      - bench headroom at ss_hot and ss_cold
-     - Still spent at ss_hot: the tail keeps 17 mV and the output cascode is 2 mV short at the crest; 54 and
-       31 mV at ss_cold (sim headroom).
+     - Still spent at ss_hot: the tail keeps 17 mV and the output cascode is 3 mV short at the crest; 54 and
+       30 mV at ss_cold (sim headroom).
    * - 16. Lower output conductance on V3 deepens its CM right-half-plane pole
      - With Gm5 as an OTA its tails' gds fed V3's CM back.
      - serious
      - The R5 pair carries no CM current.
      - bench cmfb, V3 loop, every corner and crossing
-     - No right-half-plane pole: the V3 loop has 74 to 84 degrees at the five corners and 72 to 85 at the crossings
+     - No right-half-plane pole: the V3 loop has 77 to 91 degrees at the five corners and 76 to 89 at the crossings
        (sim cmfb, runs/crossings.md).
    * - 17. The gain after trim is Q Gm6/G5, not Q/Q0
      - G5/Gm6 of 36.5 to 37.7 put the gain at -2.0 dB for Q = 30.
@@ -187,31 +187,31 @@ with that corner's own supply and temperature.
      - serious
      - Tails raised to 7.5 uA within the supply row; Gm6 cannot rise without breaking the gain row at ss_hot.
      - row level_gain at every corner; runs/level_attempts.md
-     - Open: -2.21 dB at ff_cold after four recorded attempts; listed in signoff/pending.
+     - Open: -2.33 dB at ff_cold after four recorded attempts; listed in signoff/pending.
    * - 19. Gm4's lag is no longer cancelled
      - Untrimmed Q 50 to 63 at tt and a q search near the top of its range.
      - serious
      - A fixed Cc of 3.08 pF and a 149 fF step, so that the untrimmed 1/Q at mid codes lies inside the q range with
        room at each end; five bits suffice.
      - trim bench q code at every corner; review run of the Q sweep
-     - q codes 7 at tt, 2 at ss, 14 at ff with the extracted meaqf_int2 (runs/q_temperature.md), and 1 to 15 over
-       the crossings (runs/crossings.md): ss keeps two steps to the low end, and its crossings one (review of the
-       landing of the drawn block).
+     - q codes 8 at tt, 2 at ss, 16 at ff with the extracted meaqf_int2 (runs/q_temperature.md), and 2 to 17 over
+       the crossings (runs/crossings.md): ss and its crossings keep two steps to the low end.
    * - 20. The OTA's cell description brought back the latch at vdd
      - A fraction of the output sources on cmc cannot pull a node pair off vdd.
      - serious
      - NMOS CM sinks under the output cascodes, nine 1u fingers against the one-finger cmfb diode: up to 9 uA a
-       side against 7.2 uA of output source. meaqf_cmfb3's comparator pull-down was dropped, since V3's sinks reach
+       side against 7.4 uA of output source. meaqf_cmfb3's comparator pull-down was dropped, since V3's sinks reach
        9 uA a side as well.
      - bench powerup (ramp, and V1 to V3 from vdd and from vss) at every corner
-     - Settles in 21.5 us from the ramp and 10.2 us from vdd at tt (sim powerup tt); every corner in the signoff run.
+     - Settles in 21.6 us from the ramp and 9.9 us from vdd at tt (signoff run); every corner in the signoff run.
    * - 21. V3's CM accuracy needs a strong loop
      - 3 mV against 0.56 uA of CM spread needs near 90 uS.
      - minor
-     - meaqf_cmfb3 subtracts a copy of its sense current from cmc, so the sense counts twice and the cmc diode
-       carries little at balance: about 100 uS a side.
+     - meaqf_cmfb3 subtracts a copy of its sense current from cmc, so the sense counts about 1.7 times and the cmc
+       diode carries little at balance: about 90 uS a side.
      - operating point of the filter at the five corners; bench cm_step
-     - V1 to V3 within 7 mV of vcm at the five corners; 0.1 uA a side moves V3 by 3.7 mV (sim cm_step tt).
+     - V1 and V2 within 2.2 mV and V3 within 5.3 mV of vcm at the five corners; 0.1 uA a side moves V3 by 3.7 mV
+       (sim cm_step tt).
    * - 22. Minor figures of the plan
      - Gm/35, damping currents, Cu scaling, the ss_hot spare Vsd.
      - minor
@@ -301,21 +301,21 @@ slips of the drawn block alone. The findings below are from the extracted meaqf_
      - Every operating point is carried over from the nearest one solved by dc sweeps of the code bits, the
        supply and the temperature; the transient start still fails the run.
      - rows q_mismatch_ss_hot and q_mismatch_ff_cold; tests of meaqf.trim with the stand-in filter
-     - Every sample at ss_hot trims (sim trim ss_hot with 10 samples). The rows' figures are in signoff/pending.
-   * - A mismatch sample loses V1's CM loop at 1.08 V and 70 C
-     - Sample 9 at ss_hot trims at 1.2 V and 27 C but reads Q = 6.5 and f0 = 293 kHz at ss_hot, with cmc1 at 0 V.
+     - Every sample at ss_hot trims (sim trim ss_hot with 10 samples), and both rows are met (signoff run).
+   * - Mismatch sample loses V1 and V2 CM
+     - Sample 9 held at ss_hot, ss_cold, tt 1.08 V 0 C: cmc 0 V, Q 6.5, 2.5, 22.8
      - serious
-     - None yet: the CM window at ss_hot is spent, and its mend belongs to the work on Q's margin.
-     - row q_mismatch_ss_hot
-     - Open, in signoff/pending.
+     - Level-shift sinks 2 uA, vbo mirror 2u/16u.
+     - mismatch rows
+     - Q 34.3 to 39.1
    * - The noise at ff_hot is lower on the schematic than extracted, at a higher Q
      - 0.596 mVrms at Q 40.4 (schematic) against 0.783 at Q 36.5 (extracted), while ff_cold reads 0.689 at Q 34.2.
      - serious
      - No element of the layout does it. The bench read ngspice's own integral, which drops the flanks of a peak
        above Q = 27. The bench now integrates by the trapezoid rule; the split by device is in doc/budget.rst.
      - review bench noise_split (runs/noise_ff_hot.md); tests/test_noise_bench.py; noise row
-     - 1.105 mVrms (schematic) and 1.048 mVrms (extracted) at ff_hot, above the noise row's 1 mVrms: open, in
-       signoff/pending. Gm1, Gm2 and Gm4 give 95% of it, mirror and tails first.
+     - 1.142 mVrms (schematic) and 1.088 mVrms (extracted) at ff_hot, above the noise row's 1 mVrms: open, in
+       signoff/pending. Gm1, Gm2 and Gm4 give 95% of it, tails and mirror first.
    * - No slip of the drawn block alone is caught
      - The Cc array is symmetric between sp and sn, so layout_cc_swap exchanges nothing.
      - serious
@@ -324,8 +324,8 @@ slips of the drawn block alone. The findings below are from the extracted meaqf_
      - Caught by LVS, with DRC still clean (`signoff run signoff/meaqf_int2.toml --only faults`); layout_cc_swap
        stays a listed miss.
    * - The level shift's resistance in doc/layout.rst
-     - gp and gn were given as behind 336 kOhm, while Rlsp and Rlsn are 0.5 um by 336.5 um of rppd.
+     - gp and gn were given as behind 336 kOhm, while Rlsp and Rlsn were 0.5 um by 336.5 um of rppd.
      - minor
-     - About 175 kOhm at 260 Ohm/sq (res_typ).
+     - About 175 kOhm at 260 Ohm/sq (res_typ) for that length.
      - doc/layout.rst
      - Corrected.

@@ -11,7 +11,7 @@ each rppd body's salicide block to EXTBlock afterwards. ``make doc/layout.png`` 
 
 Floorplan
 ---------
-The cell is 357.95 um by 219.45 um (78552 um2). The amplifier, 170.7 um by 147.0 um, sits at the left, the Cc array,
+The cell is 357.95 um by 219.45 um (78552 um2). The amplifier, 170.7 um by 146.7 um, sits at the left, the Cc array,
 173.25 um by 219.45 um, at the right, and a 14 um channel lies between them. Both share the vss rail along the bottom
 edge. The amplifier's vdd rail runs along its top edge. The amplifier is drawn in rows, from the bottom:
 
@@ -26,7 +26,7 @@ output sources        Mpop and Mpon, split into four and three fingers and cross
 ====================  ===========================================================================================
 
 Each device keeps the schematic's finger count and finger width. The level-shift resistors Rlsp and Rlsn are rppd
-0.5 um wide and 336.5 um long, about 175 kOhm at the kit's 260 Ohm per square (res_typ). Their gp and gn ends lie
+0.5 um wide and 168.2 um long, about 88 kOhm at the kit's 260 Ohm per square (res_typ). Their gp and gn ends lie
 straight above the sinks Mgp and Mgn, which sit beside the mirror quad, so that gp and gn stay short. Every net has
 its own Metal3 track in the channels between the rows, fed by Metal2 drops, and nets that use two channels are
 joined by Metal4. The Cc array uses Metal3 to TopMetal2 and the amplifier Metal1 to Metal4.
@@ -90,34 +90,33 @@ tie touches at all, and passes a long finger whose far end lies beyond 20 um.
 Rule figures
 ------------
 ``make rules`` measures two of the kit's rules on the GDS. The figures below are from ``build/gds/rules.txt`` of the
-layout of commit 318e97a. The script was later folded into one set of drawing helpers, and the stubs that join the
-two cells are now read from the cells. The GDS that it writes is the same: a KLayout XOR of the two GDS, layer by
-layer, was empty, and the 746 labels agree.
+layout with the 2 uA level shift (Rlsp and Rlsn of 168.2 um, Mk of five fingers and Mm of eight).
 
 ========================================================  ==========  =============================================
 Figure                                                    Value       Where
 ========================================================  ==========  =============================================
-LU.b, largest distance from N+ to a tie                   15.80 um    Mm in the CM-loop row (margin 4.20 um)
+LU.b, largest distance from N+ to a tie                   16.99 um    Mm in the CM-loop row (margin 3.01 um)
 wide-line spacing, smallest margin                        0.15 um     Metal5 plates of the Cc array (M5.f, 0.75 um
                                                                       against 0.6 um)
 ========================================================  ==========  =============================================
 
 Wiring capacitance
 ------------------
-The figures are the sums of the capacitors on each net of the extracted netlist (``signoff extract
-signoff/meaqf_int2.toml meaqf_int2``, capacitance only, on the layout of commit 318e97a), to every other net. The total is 2605 fF.
+The figures are the sums of the capacitors on each net, to every other net, of the extracted netlist that ``signoff
+run signoff/meaqf_int2.toml`` simulates (capacitance only, on the layout with the 2 uA level shift). The total is
+2568 fF.
 
 ==================  ===========  ==========  ==================================================================
 Net                 Total (fF)   To vss      Note
 ==================  ===========  ==========  ==================================================================
 inp, inn            18.7, 17.7   3.3, 4.1    2.9 fF between them
-outp, outn          52.6, 43.5   16.6, 15.9  outp crosses the amplifier to reach the channel
+outp, outn          52.5, 43.5   16.5, 15.8  outp crosses the amplifier to reach the channel
 sp, sn              342, 337     82, 77      127 fF between them, which adds 4% to the 3.08 pF fixed part
-cmc                 24.1         14.1        the gates of the 1 um sink fingers take about 15 fF of it
-m (CMFB mirror)     19.5         11.5
-gp, gn              19.4, 20.5   13.1, 12.4  behind the 175 kOhm level shift, so every fF adds lag
-dp, dn              27.2, 25.2   6.0, 5.2    10 fF of each to s1 or s2, mostly inside the input pair
-s1, s2              52.1, 52.4   11.2, 10.0
+cmc                 23.4         13.7        the gates of the 1 um sink fingers take about 15 fF of it
+m (CMFB mirror)     20.1         12.0
+gp, gn              19.4, 20.5   13.1, 12.4  behind the 88 kOhm level shift, so every fF adds lag
+dp, dn              28.0, 25.9   6.8, 6.1    10 fF of each to s1 or s2, mostly inside the input pair
+s1, s2              52.0, 52.4   11.3, 10.0
 x4, y4              292, 291     68, 69      the largest bit's bottom plates
 vbo                 315          20          runs over the 16 um gates of the output sources
 ==================  ===========  ==========  ==================================================================

@@ -24,7 +24,7 @@ process.
 
 | Cell | What it is |
 |---|---|
-| meaqf_ota | Gm1, Gm2, Gm4: 17.7 uS at tt on the schematic (ota_cc_phase, runs/review_benches.txt), 7.5 uA tails |
+| meaqf_ota | Gm1, Gm2, Gm4: 17.5 uS at tt on the schematic (ota_cc_phase, runs/review_benches.txt), 7.5 uA tails |
 | meaqf_ota_damp | Gm3 and Gm6, about G5/32, with a 5:1 mirror and 1 uA tails |
 | meaqf_cmfb | CM loop of V1 and V2: gate sense, a copy of the sense current taken from cmc |
 | meaqf_cmfb3 | CM loop of V3: senses the R5 centre tap, with 10.8 pF on the tap behind 5 kOhm |
@@ -50,63 +50,69 @@ process.
 ## Results
 
 Each cell gives the schematic figure, then the figure with the extracted meaqf_int2 in place of its schematic (the
-other cells stay schematics), both from the benches of commit 1061e0d (runs/signoff.md). The extracted figures are
-those of the `.ci/run` of that commit on a clean clone (runs/values_extracted.csv), and the schematic figures come
-from `signoff sim signoff/meaqf.toml trim thd thd480 noise cmfb supply function powerup -j 6 --schematic` on the same
-commit (runs/values_schematic.csv). The tables are written by `python3 -m meaqf.views` from those two files. A row
-is met where every corner meets it. Everything unmet stands in signoff/pending with its reason.
+other cells stay schematics), both from the benches of commit 12ab7ec. The extracted figures are those of `signoff run
+signoff/meaqf.toml` on that commit (runs/values_extracted.csv), and the schematic figures come from `signoff sim
+signoff/meaqf.toml trim thd thd480 noise cmfb supply function powerup -j 5 --schematic` on the same commit
+(runs/values_schematic.csv). The tables are written by `python3 -m meaqf.views` from those two files. A row is met
+where every corner meets it. Everything unmet stands in signoff/pending with its reason.
 
 Trim rows (limits: f0 445.9 to 464.1 kHz, Q 30 to 41, gain -2 to 2 dB; q_drift holds the tt codes over 0 C to 70 C
 and 1.08 V to 1.32 V and shows the largest Q):
 
 | Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| f0 | 456.6 / 456 | 458.3 / 458 | 451.6 / 451.3 | 452.2 / 452.8 | 460.7 / 461.1 |
-| q | 34.6 / 34.38 | 35.41 / 35.01 | 39.33 / 39.12 | 36.07 / 36.17 | 32.16 / 32 |
-| gain | 0.6268 / 0.5364 | 0.8039 / 0.6738 | 1.75 / 1.674 | 1.006 / 0.9881 | 0.03598 / -0.03982 |
-| q_drift | 39.05 / 39.01 | - / - | - / - | - / - | - / - |
+| f0 | 456.2 / 455.6 | 458.4 / 458 | 451.9 / 451.6 | 452.3 / 452.8 | 461.4 / 461.8 |
+| q | 34.58 / 34.45 | 36.25 / 36.07 | 39.05 / 39.07 | 35.54 / 35.97 | 32.2 / 32.38 |
+| gain | 0.6404 / 0.5779 | 1.023 / 0.9443 | 1.694 / 1.673 | 0.9052 / 0.9661 | 0.07343 / 0.07912 |
+| q_drift | 37.79 / 37.87 | - / - | - / - | - / - | - / - |
 
-Other rows (limits: the three mismatch rows 30 to 41, thd at most 1%, noise at most 1 mVrms, cmfb_pm at least 55 deg,
-idd at most 120 uA, function at least 17 dB, powerup at most 100 us, level_gain -2 to 2 dB, level_f0 -2% to 2%,
-op_dc at most 5 mV). q_mismatch shows the largest Q of its ten samples at tt, and q_mismatch_ss_hot and
-q_mismatch_ff_cold the smallest of theirs; the samples of the two views are different draws, because the extracted
-netlist holds each finger as a device of its own.
+Other rows (limits: the mismatch rows as the trim rows, thd at most 1%, noise at most 1 mVrms, cmfb_pm at least 55
+deg, idd at most 120 uA, function at least 17 dB, powerup at most 100 us, level_gain -2 to 2 dB, level_f0 -2% to 2%,
+op_dc at most 5 mV). Every mismatch row trims ten samples at 1.2 V and 27 C and holds their codes at its corner, and
+the rows ending in tt_low hold tt's codes at 1.08 V and 0 C. Each shows the sample nearest its limit: the largest Q
+for q_mismatch, the smallest for the other Q rows, and the largest f0 and gain. The samples of the two views are
+different draws, because the extracted netlist holds each finger as a device of its own.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| q_mismatch | 35.34 / 35.39 | - / - | - / - | - / - | - / - |
-| q_mismatch_ss_hot | - / - | - / - | 38.43 / 6.49 | - / - | - / - |
-| q_mismatch_ff_cold | - / - | - / - | - / - | - / - | 31.77 / 31.67 |
-| thd | 0.1249 / 0.1251 | 0.119 / 0.1212 | 0.06585 / 0.0665 | 0.1212 / 0.1213 | 0.1865 / 0.1819 |
-| noise | 0.8107 / 0.7812 | 0.6758 / 0.6557 | 0.7776 / 0.755 | 1.105 / 1.048 | 0.9154 / 0.8704 |
-| cmfb_pm | 66.97 / 66.15 | 67.23 / 66.61 | 65.05 / 64.37 | 64.62 / 63.6 | 67.56 / 66.62 |
-| idd | 112.7 / 112.7 | 110.5 / 110.5 | 110.5 / 110.5 | 114.7 / 114.7 | 114.7 / 114.7 |
-| function_tt | 24.12 / 23.91 | - / - | - / - | - / - | - / - |
-| function | 24.12 / 23.91 | 24.77 / 24.63 | 22.95 / 22.79 | 22.54 / 22.82 | 24.29 / 24.18 |
-| powerup | 25.23 / 25.4 | 31.29 / 31.54 | 30.58 / 30.81 | 22.73 / 22.85 | 21.98 / 22.09 |
-| level_gain | -0.9931 / -1.057 | -0.8639 / -0.9441 | 0.7385 / 0.6865 | -0.6699 / -0.6869 | -2.31 / -2.363 |
-| level_f0 | -1.048 / -1.051 | -1.037 / -1.04 | -0.6694 / -0.6748 | -1.009 / -1.012 | -1.454 / -1.459 |
-| op_dc | 0.0001127 / 0.0002266 | 0.0004949 / 0.0006957 | 0.0006168 / 0.0006876 | 0.001544 / 0.001626 | 0.0003278 / 0.0003917 |
+| q_mismatch | 35.34 / 35.48 | - / - | - / - | - / - | - / - |
+| q_mismatch_ss_hot | - / - | - / - | 37.47 / 37.46 | - / - | - / - |
+| q_mismatch_ff_cold | - / - | - / - | - / - | - / - | 32.11 / 31.95 |
+| q_mismatch_ss_cold | - / - | 34.78 / 34.26 | - / - | - / - | - / - |
+| f0_mismatch_ss_cold | - / - | 459.8 / 459.9 | - / - | - / - | - / - |
+| gain_mismatch_ss_cold | - / - | 1.163 / 1.094 | - / - | - / - | - / - |
+| q_mismatch_tt_low | 34.39 / 34.39 | - / - | - / - | - / - | - / - |
+| f0_mismatch_tt_low | 458.4 / 457.9 | - / - | - / - | - / - | - / - |
+| gain_mismatch_tt_low | 0.9375 / 0.9328 | - / - | - / - | - / - | - / - |
+| thd | 0.1224 / 0.1219 | 0.1224 / 0.1281 | 0.04673 / 0.05001 | 0.114 / 0.1131 | 0.1765 / 0.1797 |
+| noise | 0.8351 / 0.8071 | 0.6961 / 0.6771 | 0.7933 / 0.7725 | 1.142 / 1.088 | 0.952 / 0.9083 |
+| cmfb_pm | 71.22 / 70.71 | 73.26 / 72.92 | 71.49 / 71.1 | 68.03 / 67.3 | 70.36 / 69.68 |
+| idd | 110.4 / 110.4 | 109.1 / 109.1 | 109.1 / 109.1 | 111.6 / 111.6 | 111.6 / 111.6 |
+| function_tt | 23.97 / 23.76 | - / - | - / - | - / - | - / - |
+| function | 23.97 / 23.76 | 25.07 / 24.96 | 23.31 / 23.15 | 22.51 / 22.79 | 24.11 / 24.03 |
+| powerup | 21.44 / 21.6 | 23.05 / 23.26 | 22.2 / 22.38 | 20.47 / 20.58 | 20.55 / 20.67 |
+| level_gain | -1.032 / -1.073 | -0.7047 / -0.7519 | 1.05 / 1.044 | -0.7695 / -0.7321 | -2.327 / -2.328 |
+| level_f0 | -1.064 / -1.069 | -1.068 / -1.073 | -0.5515 / -0.5554 | -1.007 / -1.01 | -1.45 / -1.456 |
+| op_dc | 0.000182 / 0.0004348 | 0.0005931 / 0.0005626 | 0.0004475 / 0.001025 | 0.001514 / 0.001488 | 0.0002925 / 0.0006137 |
 
 The stretch row thd_480 has no figure at ff_cold, where the output compresses near 434 mVpp in both views; at the
-other corners it runs from 0.258% to 0.378% on the schematic and from 0.279% to 0.379% extracted (the thd480 command
+other corners it runs from 0.142% to 0.391% on the schematic and from 0.158% to 0.384% extracted (the thd480 command
 logs of the same two runs).
 
-Three rows are unmet and stand in signoff/pending. The noise at ff_hot is 1.105 mVrms on the schematic and 1.048
-mVrms extracted, at the mid codes before trim, where the untrimmed Q is 40.4 and 36.5. The noise bench integrates
+Two rows are unmet and stand in signoff/pending. The noise at ff_hot is 1.142 mVrms on the schematic and 1.088
+mVrms extracted, at the mid codes before trim, where the untrimmed Q is 43.4 and 39.6. The noise bench integrates
 the output density by the trapezoid rule: ngspice's own integral, which the bench of earlier commits read, drops the
-flanks of a peak above Q = 27 and had put ff_hot at 0.596 and 0.783 mVrms (runs/noise_ff_hot.md). Gm1, Gm2 and Gm4
-give 95% of the noise (doc/budget.rst). level_gain is -2.31 dB on the schematic and -2.36 dB extracted at ff_cold.
-Of the ten mismatch samples at ss_hot, one loses V1's CM loop at 1.08 V and 70 C on the extracted view and reads Q =
-6.5, and another reads 41.4 at q code 1, while the ten schematic samples read 38.4 to 41.0. The CM loop of meaqf_int2
-alone, loaded with the C2 bank at the mid f0 code and the next stage's inputs, keeps at least 55 deg of margin at
-every corner on the extracted netlist (int2_cmfb, runs/signoff.md). The first complete layout raised Q at ss_hot to
-40.9 and the gain there to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst).
+flanks of a peak above Q = 27 (runs/noise_ff_hot.md). Gm1, Gm2 and Gm4 give 95% of the noise (doc/budget.rst).
+level_gain is -2.33 dB in both views at ff_cold. The CM loop of meaqf_int2 alone, loaded with the C2 bank at the mid
+f0 code and the next stage's inputs, keeps at least 55 deg of margin at every corner on the extracted netlist
+(int2_cmfb, `signoff run signoff/meaqf_int2.toml`). The first complete layout raised Q at ss_hot to 40.9 and the gain
+there to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst). The CM sinks of Gm1 and Gm2 carry 1.4 uA
+or more at balance at every corner, so that no mismatch sample turns them off (doc/design_notes.rst).
 
-The untrimmed Q at mid codes runs from 19.2 (ss_cold) to 36.5 (ff_hot), and the untrimmed f0 from 398.4 kHz to 568.7
-kHz, extracted (20.4 to 40.3 and 399.8 to 571.2 kHz on the schematic), from the trim bench of the two runs of commit
-1061e0d above. Held at its trimmed codes, Q stays between 31.3 and 39.1 and f0 between 448.9 and 461.1 kHz from 0 C
-to 70 C at 1.08, 1.2 and 1.32 V for tt, ss and ff (`make qtemp` on commit 93b0971, runs/q_temperature.md, with the
+The untrimmed Q at mid codes runs from 20.2 (ss_cold) to 39.6 (ff_hot), and the untrimmed f0 from 392.7 kHz to 561.9
+kHz, extracted (21.2 to 43.4 and 394.2 to 564.4 kHz on the schematic), from the trim bench of the two runs of commit
+12ab7ec above. Held at its trimmed codes, Q stays between 32.3 and 39.1 and f0 between 448.6 and 461.8 kHz from 0 C
+to 70 C at 1.08, 1.2 and 1.32 V for tt, ss and ff (`make qtemp` on commit 12ab7ec, runs/q_temperature.md, with the
 extracted meaqf_int2). Q rises with temperature and falls with supply at every process, so the Cc lead does not yet
 track the lags that it cancels.
 
@@ -122,7 +128,7 @@ meaqf_int2 is drawn by layout/meaqf_int2.tcl on the kit's device generators: the
 array of 72 units in one common-centroid array with a ring of dummy units on the right. The input pair, the mirror
 quad and the degeneration halves are in common centroid or interdigitated with dummies, and every N+ area lies
 within 15.8 um of a substrate tie (LU.b, `make rules`). It passes the kit's DRC deck and LVS, and the filter's
-sign-off simulates its extracted netlist (capacitance only, 2.60 pF of wiring in all). doc/layout.rst gives the
+sign-off simulates its extracted netlist (capacitance only, 2.57 pF of wiring in all). doc/layout.rst gives the
 floorplan, the matching, the wiring capacitance per net and the rule figures.
 
 ![Layout of meaqf_int2](doc/layout.png)

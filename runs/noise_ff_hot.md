@@ -122,3 +122,41 @@ build/noise_split/ext_corners`, and the schematic at ff_cold from `signoff sim r
 
 Below Q = 25 the two integrations agree within 2.5%. At ff_hot the output noise exceeds the noise row's 1 mVrms in
 both views.
+
+## The revision with the 2 uA level shift
+
+The level-shift sinks of meaqf_ota take 2 uA in place of 1 uA, which leaves the mirror 1 uA less (doc/design_notes.rst).
+The same two commands on that revision (`signoff sim review/meaqf_review.toml noise_split --corner ff_hot -j 1`,
+with and without `--schematic`, out folders build/noise_split/sch and build/noise_split/ext) give:
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| untrimmed Q | 43.38 | 39.62 |
+| f0 | 553.30 kHz | 550.88 kHz |
+| output noise, trapezoid rule | 1.1400 mVrms | 1.0884 mVrms |
+
+| Block | Schematic, mV² | Share | Extracted, mV² | Share | Extracted / schematic |
+|---|---|---|---|---|---|
+| Gm1 (meaqf_ota) | 0.4110 | 31.6% | 0.3760 | 31.7% | 0.915 |
+| Gm2 (meaqf_ota in meaqf_int2) | 0.3851 | 29.6% | 0.3525 | 29.8% | 0.915 |
+| Gm4 (meaqf_ota) | 0.4383 | 33.7% | 0.3971 | 33.5% | 0.906 |
+| Gm3 and Gm6 (meaqf_ota_damp) | 0.0278 | 2.1% | 0.0252 | 2.1% | 0.906 |
+| R5 pair | 0.0374 | 2.9% | 0.0339 | 2.9% | 0.906 |
+| other blocks | 4.81e-05 | 0.0% | 4.25e-05 | 0.0% | |
+| Total | 1.2996 | 100% | 1.1847 | 100% | 0.912 |
+
+| Role | Gm1 | Gm2 | Gm4 | Share of the three OTAs |
+|---|---|---|---|---|
+| tails | 0.1257 / 0.1150 | 0.1187 / 0.1089 | 0.1331 / 0.1206 | 30.6% / 30.6% |
+| mirror (devices with their Rd and Rs) | 0.1203 / 0.1100 | 0.1125 / 0.1029 | 0.1273 / 0.1154 | 29.2% / 29.2% |
+| output sources | 0.0674 / 0.0616 | 0.0626 / 0.0572 | 0.0715 / 0.0648 | 16.3% / 16.3% |
+| level shift (rppd and sink) | 0.0296 / 0.0271 | 0.0277 / 0.0254 | 0.0314 / 0.0285 | 7.2% / 7.2% |
+| degeneration | 0.0290 / 0.0265 | 0.0274 / 0.0250 | 0.0307 / 0.0278 | 7.1% / 7.0% |
+| CM sinks | 0.0254 / 0.0233 | 0.0236 / 0.0216 | 0.0298 / 0.0270 | 6.4% / 6.4% |
+| input pair | 0.0135 / 0.0124 | 0.0125 / 0.0114 | 0.0143 / 0.0129 | 3.3% / 3.3% |
+| cascodes | 8.05e-05 / 7.36e-05 | 7.61e-05 / 7.05e-05 | 8.80e-05 / 7.97e-05 | 0.0% / 0.0% |
+
+The three OTAs give 95.0% of the power in both views, and Gm4 is 11.7 times the R5 pair. The smaller mirror current
+adds lag and raises the untrimmed Q at ff_hot from 36.50 to 39.62 extracted; the noise rises with it, from 1.0476 to
+1.0884 mVrms, while the OTAs' shares move from the mirror to the level shift and the CM sinks. Each block is 0.91 of
+its schematic figure extracted, the ratio of the two Q.
