@@ -42,8 +42,8 @@ process.
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | inp, inn | in | differential input, CM at vcm, 300 mVpp nominal |
 | outp, outn | out | bandpass output, loaded by the next stage's input OTA |
-| vcm | out | the filter's CM, for the stage that drives inp and inn |
-| ibias | in | 1.0 uA at 27 C, sunk, proportional to absolute temperature |
+| vcm | out | the filter's CM, for the stage that drives inp and inn; it drives gates only and takes no DC load, as it is the centre of a divider of two long rppd resistors |
+| ibias | in | 1.0 uA at 27 C, sunk, proportional to absolute temperature; every figure below is taken with 10 MOhm from ibias to vss beside the 1.0 uA source, as in benches/fixture_biquad.sp |
 | f7 to f0 | in | f0 code, static CMOS levels, mid code 128 |
 | q4 to q0 | in | Q code, static CMOS levels, mid code 16 |
 
@@ -68,10 +68,11 @@ and 1.08 V to 1.32 V and shows the largest Q):
 
 Other rows (limits: the mismatch rows as the trim rows, thd at most 1%, noise at most 1 mVrms, cmfb_pm at least 55
 deg, idd at most 120 uA, function at least 17 dB, powerup at most 100 us, level_gain -2 to 2 dB, level_f0 -2% to 2%,
-op_dc at most 5 mV). Every mismatch row trims ten samples at 1.2 V and 27 C and holds their codes at its corner, and
-the rows ending in tt_low hold tt's codes at 1.08 V and 0 C. Each shows the sample nearest its limit: the largest Q
-for q_mismatch, the smallest for the other Q rows, and the largest f0 and gain. The samples of the two views are
-different draws, because the extracted netlist holds each finger as a device of its own.
+op_dc at most 5 mV). idd is taken at 1.2 V and 27 C for each process, so its columns give the process alone and not
+the corner's supply and temperature. Every mismatch row trims ten samples at 1.2 V and 27 C and holds their codes at
+its corner, and the rows ending in tt_low hold tt's codes at 1.08 V and 0 C. Each shows the sample nearest its limit:
+the largest Q for q_mismatch, the smallest for the other Q rows, and the largest f0 and gain. The samples of the two
+views are different draws, because the extracted netlist holds each finger as a device of its own.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -99,15 +100,17 @@ The stretch row thd_480 has no figure at ff_cold, where the output compresses ne
 other corners it runs from 0.142% to 0.391% on the schematic and from 0.158% to 0.384% extracted (the thd480 command
 logs of the same two runs).
 
-Two rows are unmet and stand in signoff/pending. The noise at ff_hot is 1.142 mVrms on the schematic and 1.088
-mVrms extracted, at the mid codes before trim, where the untrimmed Q is 43.4 and 39.6. The noise bench integrates
-the output density by the trapezoid rule: ngspice's own integral, which the bench of earlier commits read, drops the
-flanks of a peak above Q = 27 (runs/noise_ff_hot.md). Gm1, Gm2 and Gm4 give 95% of the noise (doc/budget.rst).
-level_gain is -2.33 dB in both views at ff_cold. The CM loop of meaqf_int2 alone, loaded with the C2 bank at the mid
-f0 code and the next stage's inputs, keeps at least 55 deg of margin at every corner on the extracted netlist
-(int2_cmfb, `signoff run signoff/meaqf_int2.toml`). The first complete layout raised Q at ss_hot to 40.9 and the gain
-there to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst). The CM sinks of Gm1 and Gm2 carry 1.4 uA
-or more at balance at every corner, so that no mismatch sample turns them off (doc/design_notes.rst).
+Two rows are unmet and stand in signoff/pending. The noise at mid codes fails at ff at 70 C at both supplies: at
+ff_hot it is 1.142 mVrms on the schematic and 1.088 mVrms extracted, where the untrimmed Q is 43.4 and 39.6, and at
+1.08 V and 70 C it is 1.118 mVrms extracted (`signoff sim signoff/meaqf.toml noise --corner ff_hot --at vdd=1.08`).
+The noise bench integrates the output density by the trapezoid rule: ngspice's own integral, which the bench of
+earlier commits read, drops the flanks of a peak above Q = 27 (runs/noise_ff_hot.md). Gm1, Gm2 and Gm4 give 95% of the
+noise (doc/budget.rst). level_gain is -2.33 dB in both views at ff_cold. The CM loop of meaqf_int2 alone, loaded with
+the C2 bank at the mid f0 code and the next stage's inputs, keeps at least 55 deg of margin at every corner on the
+extracted netlist (int2_cmfb, `signoff run signoff/meaqf_int2.toml`). The first complete layout raised Q at ss_hot to
+40.9 and the gain there to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst). The CM sinks of Gm1 and
+Gm2 carry 1.4 uA or more at balance at every corner, and 1.07 uA or more over twenty mismatch samples at ss_cold
+(runs/cm_sinks_ss_cold.md).
 
 The untrimmed Q at mid codes runs from 20.2 (ss_cold) to 39.6 (ff_hot), and the untrimmed f0 from 392.7 kHz to 561.9
 kHz, extracted (21.2 to 43.4 and 394.2 to 564.4 kHz on the schematic), from the trim bench of the two runs of commit
