@@ -1,4 +1,4 @@
-MEAQF standing current of the CM sinks at mid codes
+MEAQF standing current of the CM sinks and the CM offsets at mid codes
 .include build/netlists/meaqf_biquad.spice
 .include benches/fixture_biquad.sp
 .control
@@ -8,6 +8,7 @@ let cmc1_v = v(xdut.cmc1)
 let cmc2_v = v(xdut.xint2.cmc)
 let v1_offset_mv = 1e3*((v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm))
 let v2_offset_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
-print sink_gm1_ua cmc1_v cmc2_v v1_offset_mv v2_offset_mv
+let v3_offset_mv = 1e3*((v(xdut.v3p) + v(xdut.v3n))/2 - v(vcm))
+print sink_gm1_ua cmc1_v cmc2_v v1_offset_mv v2_offset_mv v3_offset_mv
 .endc
 .end

@@ -190,8 +190,8 @@ near 0.2 V at 27 C.
 short at the crest. At ff_cold the output mirror sits 1 mV inside triode at the crest, which leaves the 1:1 ratio
 alone because the diode side and the output side see the same drain voltage through their cascodes.
 
-V1 and V2 settle within 2.2 mV and V3 within 5.3 mV of vcm at the five corners (operating points of the filter at
-mid codes on the schematic), so the CM loops take a few millivolts of the window. A CM step of 0.1 uA a side into V3
+V1 and V2 settle within 2.2 mV and V3 within 5.3 mV of vcm at the five corners (review bench cm_sinks at mid codes
+on the schematic, runs/cm_sinks.md), so the CM loops take a few millivolts of the window. A CM step of 0.1 uA a side into V3
 moves it by 3.7 mV and settles in 43 ns (sim cm_step tt).
 
 Q terms

@@ -355,32 +355,32 @@ ff_hot`), and stays in signoff/pending.
 
 CM loops of V1 and V2 lost on a mismatch sample
 -----------------------------------------------
-Sample 9 of ten trimmed at 1.2 V and 27 C and lost the CM loops of V1 and V2 when held at a corner: at ss_hot it
-read Q = 6.5 and f0 = 293 kHz, at ss_cold Q = 2.5 with f0 at 238 kHz, and at tt with 1.08 V and 0 C Q = 22.8, f0 =
-441.8 kHz and -2.67 dB. cmc1 and the cmc of meaqf_int2 were at 0 V in each case (`signoff sim` of the trim on ten
-samples at each, extracted meaqf_int2, commit 5abef58; rows q_mismatch_ss_hot, q_mismatch_ss_cold and
-q_mismatch_tt_low).
+Sample 9 of ten trimmed at 1.2 V and 27 C and lost the CM loops of V1 and V2 when held at a corner. At ss_hot it read
+Q = 6.5 and f0 = 293 kHz with cmc1 and the cmc of meaqf_int2 at 0 V (the `.ci/run` of 1061e0d). At ss_cold it read
+Q = 2.5 with f0 at 238 kHz, and at tt with 1.08 V and 0 C Q = 22.8, f0 = 441.8 kHz and -2.67 dB (`signoff sim` of the
+trim on ten samples at each, extracted meaqf_int2, commit 5abef58; rows q_mismatch_ss_cold and q_mismatch_tt_low).
+At ss_cold and mid codes the same draw on the schematic left cmc1 at 19 mV and V1 38 mV below vcm (runs/cm_sinks.md).
 
 The CM sinks of meaqf_ota can only pull down. Their standing current is what the output source delivers beyond the
 mirror's copy of the input branch, 7.5 uA of tail less 1 uA of level shift against about 7 uA of output source, so
 at balance they carried 0.56 uA at ss_cold, 0.59 uA at ss_hot, 0.98 uA at tt and 1.3 uA at ff, against branch
-currents near 7 uA (operating points at mid codes on the schematic). Over twenty mismatch samples at ss_cold Gm1's
-sinks carried 0 to 0.95 uA (review bench cm_sinks, runs/cm_sinks_ss_cold.md). The sinks of Gm1 and Gm2 moved
-together from sample to sample, so most of the spread came from meaqf_bias, where the 2u/4u mirror Mn1, Mn2 that
-copies the reference into the vbo diode moves every output source at once. On sample 9 the sinks turned off,
+currents near 7 uA, and over twenty mismatch samples at ss_cold 0 to 0.95 uA (review bench cm_sinks at mid codes on
+the schematic, runs/cm_sinks.md). Over those samples cmc1 and the cmc of meaqf_int2 moved together (a correlation
+of 0.90), so most of the spread came from meaqf_bias, where the 2u/4u mirror Mn1, Mn2 that copies the reference into
+the vbo diode moves every output source at once. On sample 9 the sinks turned off,
 nothing held the CM up, and V1 and V2 left the CM window.
 
 The level-shift sinks now take 2 uA (Mc3 of meaqf_bias has two fingers), and Rlsp and Rlsn are halved to 168.2 um, so
-the shift is unchanged. The extra microampere leaves the mirror and not the supply, so the CM sinks carry 1 uA more
-at every corner. Mn1 and Mn2 are 2u/16u, which cuts their mismatch and the excess current that their unequal drain
+the shift is unchanged. The extra microampere leaves the mirror and not the supply, so the CM sinks carry 1 uA more at
+every corner. Mn1 and Mn2 are 2u/16u, which cuts their mismatch and the excess current that their unequal drain
 voltages gave the output sources (7.4 uA at tt, against 7.8 uA). The sense mirror of meaqf_cmfb copies 5/8 in place of
-6/7, and that of meaqf_cmfb3 4/6 in place of 4/5, so each cmc diode carries the larger share that the new sink
-current needs at balance, and V1 and V2 sit within 2.2 mV of vcm at the five corners. The sinks now carry 1.40 uA
-at ss_cold to 1.84 uA at ff_hot, 1.07 to 1.68 uA over the same twenty samples at ss_cold, and the supply falls by
-2.3 uA at tt. With the extracted meaqf_int2, the ten samples read Q 37.5 to 39.1 at ss_hot, 34.3 to 36.2 at ss_cold
-and 34.4 to 36.0 at tt with 1.08 V and 0 C (`signoff run signoff/meaqf.toml` on this revision). The smaller mirror
-current adds lag, so the untrimmed Q at ff_hot rises from 36.5 to 39.6 and the noise there from 1.048 to 1.088
-mVrms.
+6/7, and that of meaqf_cmfb3 4/6 in place of 4/5, so each cmc diode carries the larger share that the new sink current
+needs at balance, and V1 and V2 sit within 2.2 mV of vcm at the five corners, V3 within 5.3 mV. The sinks now carry
+1.40 uA at ss_cold to 1.84 uA at ff_hot, and 1.07 to 1.68 uA over the same twenty samples at ss_cold
+(runs/cm_sinks.md). The supply falls by 2.3 uA at tt (supply bench). With the extracted meaqf_int2, the ten samples
+read Q 37.5 to 39.1 at ss_hot, 34.3 to 36.2 at ss_cold and 34.4 to 36.0 at tt with 1.08 V and 0 C (`signoff run
+signoff/meaqf.toml` on this revision). The smaller mirror current adds lag, so the untrimmed Q at ff_hot rises from
+36.5 to 39.6 and the noise there from 1.048 to 1.088 mVrms.
 
 The CM loop bench of meaqf_int2 alone then fell back on ngspice's transient start at tt, and at ss_hot and ff_cold
 once its nodeset of cmc was raised to the new level of 0.24 V. Its operating point comes from gmin stepping off that

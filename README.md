@@ -110,7 +110,7 @@ the C2 bank at the mid f0 code and the next stage's inputs, keeps at least 55 de
 extracted netlist (int2_cmfb, `signoff run signoff/meaqf_int2.toml`). The first complete layout raised Q at ss_hot to
 40.9 and the gain there to 2.07 dB, which the routes of 318e97a mended (doc/design_notes.rst). The CM sinks of Gm1 and
 Gm2 carry 1.4 uA or more at balance at every corner, and 1.07 uA or more over twenty mismatch samples at ss_cold
-(runs/cm_sinks_ss_cold.md).
+(runs/cm_sinks.md).
 
 The untrimmed Q at mid codes runs from 20.2 (ss_cold) to 39.6 (ff_hot), and the untrimmed f0 from 392.7 kHz to 561.9
 kHz, extracted (21.2 to 43.4 and 394.2 to 564.4 kHz on the schematic), from the trim bench of the two runs of commit

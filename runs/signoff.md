@@ -1,5 +1,27 @@
 # Sign-off runs with the drawn meaqf_int2
 
+## Commit ca9492b, eight cores
+
+`.ci/run` on a clean clone of commit ca9492b with an empty HOME and CI=true, on 2026-12-25, on all eight cores of
+the machine, took 26 min 45 s of wall time (1605 s) and exited with 0; its processes used 160 min of CPU time. Two
+short runs of the review bench cm_sinks (operating points only) shared the machine for about a minute. Commit
+ca9492b holds the 2 uA level shift of 12ab7ec, and the commits after it change records, documents and the review
+bench cm_sinks, which CI does not run.
+
+| Part | Time | Verdict |
+|---|---|---|
+| packages, `make test` (191 tests, layout, rules), `make trim` | 66 s | passed |
+| `signoff run signoff/meaqf.toml`, spec | 1168 s | OPEN: 21 of 27 items passed; the four model rows (not built), noise at ff_hot and level_gain at ff_cold are on signoff/pending |
+| `signoff run signoff/meaqf.toml`, faults | 305 s | PASS: cc_on_diode_side caught by function_tt |
+| `signoff run signoff/meaqf_int2.toml` | about 65 s | OPEN: DRC, LVS, pex and int2_cmfb passed; layout_mirror_gate and cc_on_diode_side_schematic caught by LVS; layout_cc_swap is the listed miss |
+| all of signoff | 1539 s | SIGNOFF OPEN for both configurations |
+
+Its values.csv is the same, line for line, as runs/values_extracted.csv, which came from `signoff run
+signoff/meaqf.toml` on the working tree of 12ab7ec; runs/values_int2_extracted.csv is its meaqf_int2 run. The
+mismatch rows q_mismatch_ss_hot (37.46 to 39.14), q_mismatch_ss_cold (34.26 to 36.17), q_mismatch_tt_low (34.39 to
+36.04), and the f0 and gain rows of the last two, are met on every sample. The trim ran 59 times, 20 more than
+before for the new rows, which with the thd, thd480 and function benches sets most of the time.
+
 ## Commit cfc9556, two cores
 
 `.ci/run` on a clean clone of commit cfc9556 with an empty HOME and CI=true, on 2026-12-25, pinned to two cores
