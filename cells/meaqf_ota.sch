@@ -20,7 +20,7 @@ runs in weak inversion with
 gm rs about 0.75. two fingers
 for the common-centroid quad} 480 -330 0 0 0.25 0.25 {}
 T {level shift
-rlsp, rlsn (about 85 kohm)
+rlsp, rlsn (about 88 kohm)
 drop dp, dn to the mirror gates.
 mgp, mgn at vbn sink 2 ua
 ptat through them, so the

@@ -21,7 +21,7 @@ block by block.
      - Count
      - Plan, each
      - This design, each
-   * - meaqf_ota (tails 2 x 7.5 uA, output sources 2 x 7.4 uA)
+   * - meaqf_ota (tails 2 x 7.5 uA, output sources 2 x 7.4 uA at tt, runs/cm_sinks.md)
      - 3
      - 30 uA
      - 29.8 uA
@@ -70,12 +70,12 @@ F of meaqf_ota is its output noise current at 455 kHz over 4 kT Gm (sim ota_nois
      - 11.7
 
 F is near twice the plan's. The tails stay in weak inversion because the CM window at ss_hot has no room for a larger
-Vdsat, and the mirror runs at gm Rs of about 0.75 in place of 1.5 because a larger Rs drop would close the window at
-its lower edge. The level-shift sinks take 2 uA of each 7.5 uA branch so that the CM sinks keep a standing current of
-1.4 uA or more at every corner (doc/design_notes.rst), which moves some of the mirror's noise into them. The
-untrimmed Q at mid codes is 20.2 at ss_cold, 25.4 at tt and 39.6 at ff_hot with the extracted meaqf_int2, and the
-noise bench reads 0.68 to 1.09 mVrms over the five corners, 0.81 at tt (signoff run). The noise row is not met at
-ff_hot (below).
+Vdsat, and the mirror runs at gm Rs of about 0.75 (the former 0.9, scaled by the mirror's current) in place of 1.5
+because a larger Rs drop would close the window at its lower edge. The level-shift sinks take 2 uA of each 7.5 uA
+branch so that the CM sinks keep a standing current of 1.4 uA or more at every corner (doc/design_notes.rst), which
+moves some of the mirror's noise into them. The untrimmed Q at mid codes is 20.2 at ss_cold, 25.4 at tt and 39.6 at
+ff_hot with the extracted meaqf_int2, and the noise bench reads 0.68 to 1.09 mVrms over the five corners, 0.81 at tt
+(signoff run). The noise row is not met at ff_hot (below).
 
 Output noise at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~

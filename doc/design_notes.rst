@@ -373,7 +373,7 @@ nothing held the CM up, and V1 and V2 left the CM window.
 The level-shift sinks now take 2 uA (Mc3 of meaqf_bias has two fingers), and Rlsp and Rlsn are halved to 168.2 um, so
 the shift is unchanged. The extra microampere leaves the mirror and not the supply, so the CM sinks carry 1 uA more at
 every corner. Mn1 and Mn2 are 2u/16u, which cuts their mismatch and the excess current that their unequal drain
-voltages gave the output sources (7.4 uA at tt, against 7.8 uA). The sense mirror of meaqf_cmfb copies 5/8 in place of
+voltages gave the output sources (7.4 uA at tt, against 7.8 uA, runs/cm_sinks.md). The sense mirror of meaqf_cmfb copies 5/8 in place of
 6/7, and that of meaqf_cmfb3 4/6 in place of 4/5, so each cmc diode carries the larger share that the new sink current
 needs at balance, and V1 and V2 sit within 2.2 mV of vcm at the five corners, V3 within 5.3 mV. The sinks now carry
 1.40 uA at ss_cold to 1.84 uA at ff_hot, and 1.07 to 1.68 uA over the same twenty samples at ss_cold
@@ -381,6 +381,13 @@ needs at balance, and V1 and V2 sit within 2.2 mV of vcm at the five corners, V3
 read Q 37.5 to 39.1 at ss_hot, 34.3 to 36.2 at ss_cold and 34.4 to 36.0 at tt with 1.08 V and 0 C (`signoff run
 signoff/meaqf.toml` on this revision). The smaller mirror current adds lag, so the untrimmed Q at ff_hot rises from
 36.5 to 39.6 and the noise there from 1.048 to 1.088 mVrms.
+
+The level shift alone at 2 uA, with the old CMFB mirrors, left V1 and V2 15 to 17 mV above vcm at tt and ff_hot
+(operating points of trial netlists, not kept), because each cmc diode has to carry more current at balance to raise
+cmc for the larger sink current. The re-centred mirrors above brought them back within 2.2 mV.
+
+The planted fault cc_on_diode_side and the review patch reversed_cmfb no longer applied cleanly, as their context
+lines held the level-shift resistor and Mk. Both were written again against the new sources, with the same slips.
 
 The CM loop bench of meaqf_int2 alone then fell back on ngspice's transient start at tt, and at ss_hot and ff_cold
 once its nodeset of cmc was raised to the new level of 0.24 V. Its operating point comes from gmin stepping off that
