@@ -1,5 +1,26 @@
 # Sign-off runs with the drawn meaqf_int2
 
+## Commit ccf4672, six cores, and the README's commands on two
+
+`.ci/run` on a clean clone of commit ccf4672 with an empty HOME and CI=true, on 2026-12-25, pinned to six cores
+(`taskset -c 2-7`) of the eight-core machine, took 35 min 21 s of wall time (2121 s) and exited with 0; its processes
+used 171 min of CPU time. At the same time, on cores 0 and 1, another clean clone with an empty HOME ran every make
+target that the README names besides test and signoff, which the `.ci/run` covers: `make trim` (47 s), `make cells`,
+`make layout`, `make rules` and `make doc/layout.png` (5 s together), `make qtemp` (531 s), `make crossings` (337 s)
+and `make review` (358 s). Each exited with 0, and the clone's tree was unchanged afterwards, so the committed records
+and plots are those that the targets write.
+
+| Part | Time | Verdict |
+|---|---|---|
+| packages, `make test` (191 tests, layout, rules), `make trim` | 84 s | passed |
+| `signoff run signoff/meaqf.toml`, spec | 1654 s | OPEN: 21 of 27 items passed; the four model rows (not built), noise at ff_hot and level_gain at ff_cold are on signoff/pending |
+| `signoff run signoff/meaqf.toml`, faults | 319 s | PASS: cc_on_diode_side caught by function_tt |
+| `signoff run signoff/meaqf_int2.toml` | about 65 s | OPEN: DRC, LVS, pex and int2_cmfb passed; layout_mirror_gate and cc_on_diode_side_schematic caught by LVS; layout_cc_swap is the listed miss |
+| all of signoff | 2037 s | SIGNOFF OPEN for both configurations |
+
+Its values.csv of both configurations is the same, line for line, as runs/values_extracted.csv and
+runs/values_int2_extracted.csv.
+
 ## Commit ca9492b, eight cores
 
 `.ci/run` on a clean clone of commit ca9492b with an empty HOME and CI=true, on 2026-12-25, on all eight cores of
